@@ -1,0 +1,50 @@
+# alncolumntrim build and checks
+SHELL := /bin/bash
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER ?= tt
+export TMPDIR ?= /tmp
+
+.PHONY: all rtl synth column sim test unit signoff pending clean
+
+all: rtl synth
+
+# logic for d_cosim
+build/rtl/column_logic.vvp: rtl/column_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+rtl: build/rtl/column_logic.vvp
+
+# logic as sg13g2_stdcell cells for the power benches
+build/synth/column_logic.spice: rtl/column_logic.sv flow/synth.tcl
+	yosys -q -l build/synth.log -c flow/synth.tcl
+
+synth: build/synth/column_logic.spice
+
+# main job: the whole column at typical
+column: all
+	signoff sim signoff/alncolumntrim.toml column --corner tt --samples 0
+
+# one bench at one corner: make sim BENCH=loop CORNER=slow_hot
+sim: all
+	signoff sim signoff/alncolumntrim.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# own tests of the measurements
+unit:
+	tclsh tests/run.tcl
+
+# what CI runs
+test: all unit signoff pending
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

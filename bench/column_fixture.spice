@@ -1,0 +1,71 @@
+* Shared part of the whole-column benches: supplies, references, inputs, pixel, row driver, loads.
+* The deck sets ten, tmon, tramp, tramp_end, texp, texp_end and tread, and adds the logic.
+
+* column supplies through their source resistance
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vvddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 1
+
+* bench supplies of the pixel and the row driver, apart so they stay out of the column's current
+vvdd_bench vdd_bench 0 {vdd}
+vvddl_bench vddl_bench 0 {vddl}
+
+* references through their source impedance
+vvref vref_src 0 1.4
+rvref vref_src vref 100
+cvref vref 0 10p
+vvcm vcm_src 0 1.0
+rvcm vcm_src vcm 100
+cvcm vcm 0 10p
+* vcmp ramps over +-5 mV around vref in monitor mode
+vvcmp vcmp_src 0 pwl(0 1.4 {tramp-1u} 1.4 {tramp} 1.395 {tramp_end} 1.405)
+rvcmp vcmp_src vcmp 100
+cvcmp vcmp 0 2p
+
+* reference current from the chip, on with enable
+iiref vdd iref_src pwl(0 0 {ten} 0 {ten+20n} 2u)
+riref iref_src iref 1k
+
+* clock, enable, reset, row start and test: 1.2 V, 2 ns edges, 100 ohm
+vclk clk_src 0 pulse(0 {vddl} 20n 2n 2n 48n 100n)
+rclk clk_src clk 100
+ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vddl})
+ren en_src en 100
+vrst rst_src 0 {vddl}
+rrst rst_src rst_n 100
+vrow row_src 0 pwl(0 0 {tread} 0 {tread+2n} {vddl} {tread+100n} {vddl} {tread+102n} 0)
+rrow row_src row_start 100
+vtest test_src 0 pwl(0 0 {tmon} 0 {tmon+2n} {vddl} {tramp_end+1u} {vddl} {tramp_end+1u+2n} 0)
+rtest test_src test 100
+
+* pixel with its photodiode; light only during the exposure
+.include $ROOT/bench/photodiode_dj.spice
+vrstn vrst_n 0 2.6
+vrstp vrst_p 0 0.5
+xpd nw pp 0 photodiode_dj
+iexp_n nw 0 pwl(0 0 {texp} 0 {texp+10n} 3n {texp_end} 3n {texp_end+10n} 0)
+iexp_p nw pp pwl(0 0 {texp} 0 {texp+10n} 2n {texp_end} 2n {texp_end+10n} 0)
+xpix nw pp col_n col_p vrst_n vrst_p rstn_g rstp_g seln_g selp_g vdd_bench 0 pixel_dj
+
+* row driver: reset while rst_req or cal, and while the column is off; this row selected
+xrownor row_idle rst_req cal vddl_bench 0 sg13g2_nor2_1
+xrownand row_reset row_idle en vddl_bench 0 sg13g2_nand2_1
+xrowls row_reset rstp_g rstn_g vddl_bench vdd_bench 0 level_shifter
+rseln seln_g vdd_bench 1k
+rselp selp_g 0 1k
+
+* estimated wire loads: column lines of a tall array, summing node, output route
+ccoln col_n 0 500f
+ccolp col_p 0 500f
+csum xcol.xcore.sum 0 10f
+cvout_wire vout 0 50f
+
+* next ADC
+xcload vout 0 cap_cmim w=25.8u l=25.8u
+
+* the column
+xcol vdd vddl 0 col_n col_p iref vref vcm vcmp clk rst_n en vout ready cmp
++ code5 code4 code3 code2 code1 code0 rst_req cal sample_n sample_p clk_g rstn_g vddl_sw
++ l_ready l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_rst_req l_cal l_az l_fb l_cn l_cp l_win l_boost
++ l_caz l_csel l_clatch l_sample_n l_sample_p column

@@ -1,0 +1,114 @@
+# Waveform measurements shared by the bench post scripts.
+# A table is a dict: names -> list of column names, rows -> list of rows (numbers).
+
+namespace eval measure {}
+
+proc measure::finite {value} {
+    if {![string is double -strict $value]} { return 0 }
+    if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} { return 0 }
+    return 1
+}
+
+# wrdata file: rows of "x1 y1 x2 y2 ...", every y with its own copy of the x column
+proc measure::read_wrdata {path names} {
+    if {![file exists $path]} { error "no data file $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set width [expr {2 * [llength $names]}]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != $width} { error "$path: expected $width numbers, got: $line" }
+        set row [list [lindex $line 0]]
+        foreach {x y} $line {
+            if {![measure::finite $x] || ![measure::finite $y]} {
+                error "$path: not a finite number in: $line"
+            }
+            lappend row $y
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 2} { error "$path: fewer than two rows" }
+    return [dict create names [linsert $names 0 time] rows $rows]
+}
+
+proc measure::column {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} { error "no column $name" }
+    set values {}
+    foreach row [dict get $table rows] { lappend values [lindex $row $index] }
+    return $values
+}
+
+# times where y crosses level in the given direction (rise or fall), linearly interpolated
+proc measure::crossings {times values level direction} {
+    set result {}
+    set previous_t [lindex $times 0]
+    set previous_y [lindex $values 0]
+    foreach t [lrange $times 1 end] y [lrange $values 1 end] {
+        set up [expr {$previous_y < $level && $y >= $level}]
+        set down [expr {$previous_y > $level && $y <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            lappend result [expr {$previous_t + ($level - $previous_y) * ($t - $previous_t) / ($y - $previous_y)}]
+        }
+        set previous_t $t
+        set previous_y $y
+    }
+    return $result
+}
+
+# value of y at time t, linearly interpolated
+proc measure::at {times values t} {
+    set n [llength $times]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "time $t outside the record" }
+    set low 0
+    set high [expr {$n - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set y0 [lindex $values $low]
+    set y1 [lindex $values $high]
+    if {$t1 == $t0} { return $y0 }
+    return [expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# least-squares line: returns {slope offset}
+proc measure::line_fit {xs ys} {
+    set n [llength $xs]
+    if {$n < 2 || $n != [llength $ys]} { error "line fit needs two or more pairs" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$n * $sxx - $sx * $sx}]
+    if {$denominator == 0} { error "line fit: all x equal" }
+    set slope [expr {($n * $sxy - $sx * $sy) / $denominator}]
+    return [list $slope [expr {($sy - $slope * $sx) / $n}]]
+}
+
+# largest distance from the best straight line, in % of the fitted output swing
+proc measure::inl_pct {xs ys} {
+    lassign [measure::line_fit $xs $ys] slope offset
+    set worst 0.0
+    foreach x $xs y $ys {
+        set error [expr {abs($y - ($slope * $x + $offset))}]
+        if {$error > $worst} { set worst $error }
+    }
+    set xmin [tcl::mathfunc::min {*}$xs]
+    set xmax [tcl::mathfunc::max {*}$xs]
+    set swing [expr {abs($slope * ($xmax - $xmin))}]
+    if {$swing == 0} { error "no output swing" }
+    return [expr {100.0 * $worst / $swing}]
+}
+
+proc measure::print {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

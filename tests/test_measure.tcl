@@ -1,0 +1,50 @@
+# Known-answer tests of measure/lib.tcl
+source [file join $root measure lib.tcl]
+
+# crossings: a 0 to 1 V ramp over 1 us crosses 0.25 V at 0.25 us, rising only
+set times {0 1e-6 2e-6}
+set ramp {0 1 0}
+check_near "rising crossing" [lindex [measure::crossings $times $ramp 0.25 rise] 0] 0.25e-6 1e-12
+check_near "falling crossing" [lindex [measure::crossings $times $ramp 0.25 fall] 0] 1.75e-6 1e-12
+check "one edge each way" {[llength [measure::crossings $times $ramp 0.25 rise]] == 1}
+
+# interpolation
+check_near "value between samples" [measure::at $times $ramp 0.5e-6] 0.5 1e-12
+check_error "time outside the record" { measure::at $times $ramp 3e-6 }
+
+# line fit: y = -2 x + 3, given in both orders
+lassign [measure::line_fit {0 1 2 3} {3 1 -1 -3}] slope offset
+check_near "slope" $slope -2.0 1e-12
+check_near "offset" $offset 3.0 1e-12
+lassign [measure::line_fit {3 2 1 0} {-3 -1 1 3}] slope offset
+check_near "slope, reversed order" $slope -2.0 1e-12
+check_error "line fit of one point" { measure::line_fit {1} {1} }
+
+# INL: {0 1+d 2} has residuals -d/3, 2d/3, -d/3 on a swing of 2, so INL = 100 * d / 3 %
+check_near "INL of a bowed line" [measure::inl_pct {0 1 2} {0 1.03 2}] 1.0 1e-9
+check_near "INL of a bowed line, reversed" [measure::inl_pct {2 1 0} {2 1.03 0}] 1.0 1e-9
+check_near "INL of a straight line" [measure::inl_pct {0 1 2 3} {5 3 1 -1}] 0.0 1e-9
+check_error "INL with no swing" { measure::inl_pct {0 1 2} {1 1 1} }
+
+# data files
+set directory [file join $root build tests]
+file mkdir $directory
+set good [file join $directory good.dat]
+set handle [open $good w]
+puts $handle "0 1 0 2\n1e-9 1.5 1e-9 2.5"
+close $handle
+set table [measure::read_wrdata $good {a b}]
+check "two columns and time" {[dict get $table names] eq {time a b}}
+check_near "second value of b" [lindex [measure::column $table b] 1] 2.5 1e-12
+set bad [file join $directory bad.dat]
+set handle [open $bad w]
+puts $handle "0 1 0 2\n1e-9 1.5 1e-9 nan"
+close $handle
+check_error "garbled value" { measure::read_wrdata $bad {a b} }
+set short [file join $directory short.dat]
+set handle [open $short w]
+puts $handle "0 1 0 2\n1e-9 1.5"
+close $handle
+check_error "short row" { measure::read_wrdata $short {a b} }
+check_error "missing file" { measure::read_wrdata [file join $directory none.dat] {a b} }
+check_error "unknown column" { measure::column $table c }
