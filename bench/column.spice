@@ -1,21 +1,22 @@
-alncolumntrim whole column: enable, calibration, ready, comparator monitor, row read of both junctions
+alncolumntrim whole column: enable, calibration, ready, row read of both junctions, comparator monitor
 * Logic in Icarus through d_cosim, every analog block and the logic supply on transistors.
 * Figures come from measure/column.tcl, run after the deck on column.dat.
 
 .param ten = 0.5u
-.param tmon = 24u
-.param tramp = 28u
-.param tramp_end = 48u
-.param texp = 49u
-.param texp_end = 52u
-.param tread = 52.5u
-.param tstop = 58u
+.param texp = 23.2u
+.param texp_end = 26.2u
+.param tread = 26.5u
+.param tmon = 31.7u
+.param tramp = 34.5u
+.param tramp_end = 42.5u
+.param tstop = 43u
 
 .include $ROOT/bench/column_fixture.spice
 
 * logic in Icarus; bridges with real edges, then kit buffers on the logic rail
 abridge_in [clk_g rstn_g row_start test cmp] [d_clk d_rstn d_row d_test d_cmp] to_digital
-.model to_digital adc_bridge in_low={vddl*0.4} in_high={vddl*0.6}
+* one threshold: a band between two would pass an unknown state, which Icarus takes as an extra edge
+.model to_digital adc_bridge in_low={vddl*0.5} in_high={vddl*0.5}
 alogic [d_clk d_rstn d_row d_test d_cmp] [d_ready d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_rst_req d_cal
 + d_az d_fb d_cn d_cp d_win d_boost d_caz d_csel d_clatch d_sample_n d_sample_p] logic
 .model logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_logic.vvp"]
@@ -44,10 +45,13 @@ xbuf_clatch l_clatch b_clatch vddl_sw 0 sg13g2_buf_1
 xbuf_sample_n l_sample_n b_sample_n vddl_sw 0 sg13g2_buf_1
 xbuf_sample_p l_sample_p b_sample_p vddl_sw 0 sg13g2_buf_1
 
-.tran 2n {tstop}
+.tran 2n {tstop} 0 10n
 .control
-save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+* ngspice cuts trtol to 1 for any XSPICE device; the bridges and the logic need no
+* truncation control, so the analog part keeps the usual 7
+set xtrtol=7
+save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) @n.xcol.xcore.xdac.xmu0.nsg13_hv_pmos[ids] @n.xcol.xcore.xdac.xms.nsg13_hv_nmos[ids]
 run
-wrdata column.dat v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata column.dat v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) @n.xcol.xcore.xdac.xmu0.nsg13_hv_pmos[ids] @n.xcol.xcore.xdac.xms.nsg13_hv_nmos[ids]
 .endc
 .end

@@ -18,8 +18,8 @@ cvref vref 0 10p
 vvcm vcm_src 0 1.0
 rvcm vcm_src vcm 100
 cvcm vcm 0 10p
-* vcmp ramps over +-5 mV around vref in monitor mode
-vvcmp vcmp_src 0 pwl(0 1.4 {tramp-1u} 1.4 {tramp} 1.395 {tramp_end} 1.405)
+* vcmp ramps over +-4 mV around vref in monitor mode
+vvcmp vcmp_src 0 pwl(0 1.4 {tramp-1u} 1.4 {tramp} 1.396 {tramp_end} 1.404)
 rvcmp vcmp_src vcmp 100
 cvcmp vcmp 0 2p
 
@@ -46,14 +46,14 @@ vrstp vrst_p 0 0.5
 xpd nw pp 0 photodiode_dj
 iexp_n nw 0 pwl(0 0 {texp} 0 {texp+10n} 3n {texp_end} 3n {texp_end+10n} 0)
 iexp_p nw pp pwl(0 0 {texp} 0 {texp+10n} 2n {texp_end} 2n {texp_end+10n} 0)
-xpix nw pp col_n col_p vrst_n vrst_p rstn_g rstp_g seln_g selp_g vdd_bench 0 pixel_dj
+xpix nw pp col_n col_p vrst_n vrst_p pix_rstn pix_rstp pix_seln pix_selp vdd_bench 0 pixel_dj
 
 * row driver: reset while rst_req or cal, and while the column is off; this row selected
 xrownor row_idle rst_req cal vddl_bench 0 sg13g2_nor2_1
 xrownand row_reset row_idle en vddl_bench 0 sg13g2_nand2_1
-xrowls row_reset rstp_g rstn_g vddl_bench vdd_bench 0 level_shifter
-rseln seln_g vdd_bench 1k
-rselp selp_g 0 1k
+xrowls row_reset pix_rstp pix_rstn vddl_bench vdd_bench 0 level_shifter
+rseln pix_seln vdd_bench 1k
+rselp pix_selp 0 1k
 
 * estimated wire loads: column lines of a tall array, summing node, output route
 ccoln col_n 0 500f

@@ -5,10 +5,10 @@ alncolumntrim active power: whole column with the synthesised logic as kit cells
 .param tmon = 100u
 .param tramp = 101u
 .param tramp_end = 102u
-.param texp = 23.5u
-.param texp_end = 25.5u
-.param tread = 26u
-.param tstop = 31.5u
+.param texp = 100u
+.param texp_end = 101u
+.param tread = 23.3u
+.param tstop = 28.5u
 
 .include $ROOT/bench/column_fixture.spice
 
@@ -16,12 +16,20 @@ alncolumntrim active power: whole column with the synthesised logic as kit cells
 xlogic clk_g rstn_g row_start test cmp l_ready l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_rst_req l_cal
 + l_az l_fb l_cn l_cp l_win l_boost l_caz l_csel l_clatch l_sample_n l_sample_p vddl_sw 0 column_logic
 
-.tran 2n {tstop}
-.meas tran t_ready when v(ready)={vddl/2} rise=1
-.meas tran t_start when v(row_start)={vddl/2} rise=1
-.meas tran t_end when v(sample_p)={vddl/2} fall=1
-.meas tran i_vdd avg i(vvdd) from=t_start to=t_end
-.meas tran i_vddl avg i(vvddl) from=t_start to=t_end
-.meas tran active_uw param='-(i_vdd * vdd + i_vddl * vddl) * 1e6'
-.meas tran vddl_uw param='-i_vddl * vddl * 1e6'
+.tran 2n {tstop} 0 10n
+.control
+save v(row_start) v(sample_p) v(vdd_src) v(vddl_src) i(vvdd) i(vvddl)
+run
+* the read: row start to the end of the p+ strobe
+meas tran t_start when v(row_start)=0.5 rise=1
+meas tran t_end when v(sample_p)=0.5 fall=1
+let p_vdd = -i(vvdd) * v(vdd_src)
+let p_vddl = -i(vvddl) * v(vddl_src)
+meas tran vdd_w avg p_vdd from=$&t_start to=$&t_end
+meas tran vddl_w avg p_vddl from=$&t_start to=$&t_end
+let active_uw = (vdd_w + vddl_w) * 1e6
+let vddl_uw = vddl_w * 1e6
+echo "active_uw = $&active_uw"
+echo "vddl_uw = $&vddl_uw"
+.endc
 .end

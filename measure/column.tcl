@@ -1,7 +1,11 @@
 # Figures of the whole-column bench, from the waveforms that bench/column.spice writes.
 source [file join [file dirname [info script]] lib.tcl]
 
-set names {en ready clatch cmp vout vcmp vref az cp sample_n sample_p nw pp vddl code5 code4 code3 code2 code1 code0}
+set names {en ready clatch cmp vout vcmp vref az cp sample_n sample_p nw pp vddl code5 code4 code3 code2 code1 code0
+    win row_start lp lm unit sink}
+
+# fingers of the DAC's fixed sink
+set sink_fingers 32
 
 proc column_figures {table} {
     set t [measure::column $table time]
@@ -30,15 +34,16 @@ proc column_figures {table} {
             cmp [expr {[measure::at $t $cmp [expr {$td + 90e-9}]] > $half}]]
     }
 
-    # calibration: the seven decisions up to ready
+    # calibration: the seven decisions up to ready; monitor: those after the row read
+    set read_end [lindex [measure::crossings $t $sample_p $half fall] 0]
+    if {$read_end eq ""} { error "no p+ sample strobe" }
     set calibration {}
     set monitor {}
-    set read_start [lindex [measure::crossings $t $sample_n $half rise] 0]
     foreach decision $decisions {
         set td [dict get $decision time]
         if {$td <= $t_ready + 50e-9} {
             lappend calibration $decision
-        } elseif {$read_start eq "" || $td < $read_start} {
+        } elseif {$td > $read_end} {
             lappend monitor $decision
         }
     }
@@ -56,6 +61,15 @@ proc column_figures {table} {
     if {$lsb == 0} { error "the output does not move with the code" }
     measure::print lsb_mv [expr {$lsb * 1e3}]
     measure::print final_code [lindex $codes end]
+
+    # DAC unit (bit 0) and sink (per finger) currents over the first window
+    set window_open [lindex [measure::crossings $t $win $half rise] 0]
+    set window_close [lindex [measure::crossings $t $win $half fall] 0]
+    if {$window_open eq "" || $window_close eq ""} { error "no DAC window" }
+    set unit_now [lmap value $unit {expr {abs($value)}}]
+    set sink_now [lmap value $sink {expr {abs($value) / $::sink_fingers}}]
+    measure::print dac_unit_na [expr {[measure::average $t $unit_now $window_open $window_close] * 1e9}]
+    measure::print dac_sink_na [expr {[measure::average $t $sink_now $window_open $window_close] * 1e9}]
 
     set vref_value [measure::at $t $vref $t_ready]
     set first [lindex $calibration 0]
@@ -84,14 +98,21 @@ proc column_figures {table} {
     measure::print cal_error_lsb [expr {abs($calibrated - $threshold) / $lsb}]
 
     # row read: each junction's output at its strobe's falling edge
-    set t_sn [lindex [measure::crossings $t $sample_n $half fall] end]
-    set t_sp [lindex [measure::crossings $t $sample_p $half fall] end]
-    if {$t_sn eq "" || $t_sp eq ""} { error "no sample strobe" }
+    set t_sn [lindex [measure::crossings $t $sample_n $half fall] 0]
+    set t_sp $read_end
+    if {$t_sn eq ""} { error "no n-well sample strobe" }
     set t_az {}
     foreach edge [measure::crossings $t $az $half fall] { if {$edge < $t_sn} { set t_az $edge } }
     set t_cp {}
     foreach edge [measure::crossings $t $cp $half fall] { if {$edge < $t_sn} { set t_cp $edge } }
     if {$t_az eq "" || $t_cp eq ""} { error "no transfer start before the n-well strobe" }
+
+    # latch inputs over the read, from row start to just after the p+ strobe
+    set t_row [lindex [measure::crossings $t $row_start $half rise] 0]
+    if {$t_row eq ""} { error "no row start" }
+    set latch_max [expr {max([measure::maximum $t $lp $t_row [expr {$t_sp + 200e-9}]], \
+        [measure::maximum $t $lm $t_row [expr {$t_sp + 200e-9}]])}]
+    measure::print latch_input_max_v $latch_max
 
     set nw_step [expr {[measure::at $t $nw $t_sn] - [measure::at $t $nw $t_az]}]
     set pp_step [expr {[measure::at $t $pp $t_cp] - [measure::at $t $pp $t_sp]}]

@@ -77,6 +77,30 @@ proc measure::at {times values t} {
     return [expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# time average of y from t0 to t1, trapezoidal
+proc measure::average {times values t0 t1} {
+    if {$t1 <= $t0} { error "average over an empty interval" }
+    set points [list [list $t0 [measure::at $times $values $t0]]]
+    foreach t $times y $values {
+        if {$t > $t0 && $t < $t1} { lappend points [list $t $y] }
+    }
+    lappend points [list $t1 [measure::at $times $values $t1]]
+    set area 0.0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        set area [expr {$area + 0.5 * ([lindex $a 1] + [lindex $b 1]) * ([lindex $b 0] - [lindex $a 0])}]
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# largest y from t0 to t1
+proc measure::maximum {times values t0 t1} {
+    set worst [measure::at $times $values $t0]
+    foreach t $times y $values {
+        if {$t > $t0 && $t < $t1 && $y > $worst} { set worst $y }
+    }
+    return [expr {max($worst, [measure::at $times $values $t1])}]
+}
+
 # least-squares line: returns {slope offset}
 proc measure::line_fit {xs ys} {
     set n [llength $xs]

@@ -2,12 +2,14 @@
 source [file join $root measure column.tcl]
 
 # A column with output offset `offset`, DAC step `lsb` and comparator threshold `threshold`
-# (cmp = 1 when vout - vcmp > threshold). The SAR runs as the logic does.
-proc synthetic_column {offset lsb threshold gain_n gain_p} {
+# (cmp = 1 when vout - vcmp > threshold). The SAR runs as the logic does. Over the read the
+# latch inputs peak at `lp_peak` and `lm_peak`; during calibration they reach 1.3 V.
+proc synthetic_column {offset lsb threshold gain_n gain_p {lp_peak 1.05} {lm_peak 1.1}} {
     set vddl 1.2
     set vref 1.4
-    set events {}
     set t_en 0.5e-6
+    set unit_a 3.1e-9
+    set sink_a [expr {32 * 2.9e-9}]
 
     # calibration cycles, 2.6 us apart, strobe at the end of each
     set code 32
@@ -25,24 +27,26 @@ proc synthetic_column {offset lsb threshold gain_n gain_p} {
     set t_ready [lindex $strobes end 0]
     set vout_final [lindex $strobes end 2]
     set final_code [lindex $strobes end 1]
+    set t_window [expr {5e-6 - 1.1e-6}]
 
-    # monitor: vcmp ramps from vref - 5 mV in 0.25 mV steps
-    for {set step 0} {$step < 40} {incr step} {
-        set vcmp [expr {$vref - 5e-3 + $step * 0.25e-3}]
-        lappend strobes [list [expr {$t_ready + 3e-6 + $step * 0.5e-6}] $final_code $vout_final $vcmp \
-            [expr {$vout_final - $vcmp > $threshold}]]
-    }
-
-    # row read
-    set t_read [expr {$t_ready + 25e-6}]
+    # row read after ready
+    set t_read [expr {$t_ready + 3.6e-6}]
     set t_cp $t_read
     set t_az [expr {$t_read + 100e-9}]
     set t_reset [expr {$t_read + 300e-9}]
     set t_sn [expr {$t_read + 1.8e-6}]
     set t_sp [expr {$t_read + 4.1e-6}]
-    set t_end [expr {$t_read + 5e-6}]
     set vout_n [expr {$vout_final - $gain_n * 0.6}]
     set vout_p [expr {$vref + $gain_p * 0.5}]
+
+    # monitor after the read: vcmp ramps from vref - 4 mV in 0.25 mV steps
+    set t_monitor [expr {$t_sp + 3e-6}]
+    for {set step 0} {$step < 32} {incr step} {
+        set vcmp [expr {$vref - 4e-3 + $step * 0.25e-3}]
+        lappend strobes [list [expr {$t_monitor + $step * 0.5e-6}] $final_code $vout_final $vcmp \
+            [expr {$vout_final - $vcmp > $threshold}]]
+    }
+    set t_end [expr {$t_monitor + 32 * 0.5e-6}]
 
     set rows {}
     for {set t 0.0} {$t <= $t_end} {set t [expr {$t + 10e-9}]} {
@@ -63,24 +67,38 @@ proc synthetic_column {offset lsb threshold gain_n gain_p} {
             if {$t >= $ts && $t < $ts + 100e-9} { set clatch $vddl }
             if {$t >= $ts + 20e-9} { set cmp [expr {$d ? $vddl : 0}] }
         }
-        if {$t >= $t_ready + 2.9e-6 && $t < $t_ready + 3e-6 + 40 * 0.5e-6} {
-            # vout holds the calibrated value in monitor mode
+        if {$t > $t_ready && $t < $t_monitor - 0.45e-6} {
             set vout $vout_final
+            set vcmp $vref
         }
         set az [expr {$t < $t_az ? $vddl : 0}]
         set cp [expr {$t < $t_cp ? $vddl : 0}]
         set nw [expr {$t < $t_reset ? 2.0 : 2.6}]
         set pp [expr {$t < $t_reset ? 1.0 : 0.5}]
-        if {$t >= $t_read} {
+        if {$t >= $t_read && $t < $t_sp + 500e-9} {
             set vout [expr {$t < $t_reset + 50e-9 ? $vout_final : ($t < $t_sn + 200e-9 ? $vout_n : $vout_p)}]
-            set vcmp $vref
         }
         set sample_n [expr {$t >= $t_sn - 100e-9 && $t < $t_sn ? $vddl : 0}]
         set sample_p [expr {$t >= $t_sp - 100e-9 && $t < $t_sp ? $vddl : 0}]
+        set row_start [expr {$t >= $t_read - 100e-9 && $t < $t_read ? $vddl : 0}]
+        set win 0
+        foreach strobe [lrange $strobes 0 6] {
+            set open [expr {[lindex $strobe 0] - 1.1e-6}]
+            if {$t >= $open && $t < $open + 100e-9} { set win $vddl }
+        }
+        set in_first [expr {$t >= $t_window - 50e-9 && $t < $t_window + 150e-9}]
+        set unit [expr {$in_first ? -$unit_a : -0.2e-9}]
+        set sink [expr {$in_first ? $sink_a : 2 * $sink_a}]
+        set lp 0.6
+        set lm 0.6
+        if {$t > 2e-6 && $t < 3e-6} { set lp 1.3; set lm 1.3 }
+        if {abs($t - ($t_read + 1e-6)) < 5e-9} { set lp $lp_peak }
+        if {abs($t - ($t_read + 3e-6)) < 5e-9} { set lm $lm_peak }
         set row [list $t $en $ready $clatch $cmp $vout $vcmp $vref $az $cp $sample_n $sample_p $nw $pp $vddl]
         for {set bit 5} {$bit >= 0} {incr bit -1} {
             lappend row [expr {($code_now >> $bit) & 1 ? $vddl : 0}]
         }
+        lappend row $win $row_start $lp $lm $unit $sink
         lappend rows $row
     }
     set table [dict create names [linsert $::names 0 time] rows $rows]
@@ -119,14 +137,18 @@ check_near "calibration error" [dict get $figures cal_error_lsb] $expected 0.12
 check_near "n-well gain" [dict get $figures read_gain_n] 0.95 0.002
 check_near "p+ gain" [dict get $figures read_gain_p] 0.90 0.002
 check_near "smaller gain, p+ smaller" [dict get $figures read_gain_min] 0.90 0.002
+check_near "DAC unit current" [dict get $figures dac_unit_na] 3.1 0.05
+check_near "DAC sink current per finger" [dict get $figures dac_sink_na] 2.9 0.05
+check_near "latch input, lm higher" [dict get $figures latch_input_max_v] 1.1 0.001
 
 # the other order of gains, a negative threshold and offset
-lassign [synthetic_column -12.0e-3 0.9e-3 -1.6e-3 0.80 0.97] table expected code
+lassign [synthetic_column -12.0e-3 0.9e-3 -1.6e-3 0.80 0.97 1.15 1.0] table expected code
 set figures [figures_of $table]
 check_near "smaller gain, n-well smaller" [dict get $figures read_gain_min] 0.80 0.002
 check_near "negative threshold" [dict get $figures comparator_offset_mv] -1.6 0.13
 check_near "calibration error, second case" [dict get $figures cal_error_lsb] $expected 0.15
 check_near "untrimmed offset" [dict get $figures untrimmed_mv] 12.0 0.01
+check_near "latch input, lp higher" [dict get $figures latch_input_max_v] 1.15 0.001
 
 # a record whose comparator never changes over the ramp must fail
 # an offset beyond the DAC range leaves the comparator at 1 over the whole ramp

@@ -1,0 +1,92 @@
+Design failures
+===============
+
+Each note gives what failed on the way to the first working column, its cause and the fix
+that the sources now carry. Block failures were seen in each block's own bench at tt, and
+column failures in the whole-column bench.
+
+Comparator decisions with memory
+--------------------------------
+
+The first comparator resolved the StrongARM outputs with a NAND set-reset latch, and its
+decisions near the threshold followed the previous decision, as hysteresis. The latch now
+takes the StrongARM outputs through inverters into a NOR set-reset latch, and the comparator
+bench shows no dependence on the previous decision.
+
+DAC replicas off over temperature
+---------------------------------
+
+The start-up replicas that drive the DAC gate lines used wider fingers than the units, so
+the replica's gate voltage tracked the units poorly away from 27 C and the first window
+started off the settled current. The replicas are now built from 0.3 um fingers like the
+units.
+
+DAC gate lines too slow
+-----------------------
+
+With short sink fingers the nA-level gate lines settled over several microseconds after
+enable. The sink fingers are now 20 um long and the unit gate line has a 64-finger diode
+bank, so the replica drive brings both within 0.14 % of their currents by the first window.
+
+DAC feed mirrors out of saturation
+----------------------------------
+
+Single feed devices for the gate lines sat with too little drain voltage. Each feed is now
+a three-high stack off nb.
+
+OTA fold nodes too low
+----------------------
+
+The NMOS cascode bias left the folding sinks in the linear region at slow_cold. The cascode
+bias diode is now a 1/12 device, which lifts the fold nodes.
+
+Noise bench aborted
+-------------------
+
+The first .noise run had no AC source at the input and stopped. It now has one, and a
+floating Cs_p plate in the transfer state is held by the simulator's rshunt option so the
+matrix is not singular.
+
+Loop bench operating point
+--------------------------
+
+The open-loop bench had no DC path at the OTA input. A 1 GOhm resistor now sets it without
+loading the loop at the crossover frequency.
+
+Column operating point not found
+--------------------------------
+
+With en low every CDS switch was open, so the summing node and the capacitor plates floated
+and the operating point was not a number. The output clamps of az, cn and cp are now
+sg13g2_nand2b_1 cells, which close those switches in power-down and give every node a DC
+path.
+
+Logic reset every clock
+-----------------------
+
+In the first whole-column bench the pixel's reset gate net shared the name rstn_g with the
+column's synchronised reset, so the row driver reset the logic on every clock. The pixel's
+bench nets are now named pix_rstn, pix_rstp, pix_seln and pix_selp.
+
+Two clock edges a period in Icarus
+----------------------------------
+
+The bridges into the logic had separate low and high thresholds. Between them the bridge
+passes an unknown state, and Icarus counts 0 to x and x to 1 as two rising edges, so the
+sequencer ran at twice the clock. The bridge now has one threshold at vddl/2.
+
+Whole-column run too long
+-------------------------
+
+ngspice sets the truncation tolerance to 1 whenever an XSPICE device is present, which made
+one tt run of the whole column take about 25 minutes. The bench sets xtrtol back to the usual
+7 for the analog part, which halved the time without moving the calibrated output by more
+than 0.02 mV over the first calibration cycle.
+
+Logic ground footer shorted by the substrate
+--------------------------------------------
+
+The first power switch was an NMOS footer under the logic's ground. The kit cells tie their
+NMOS bodies to their VSS rail, whose taps reach the common substrate at vss, so on silicon
+the footer would be shorted. The switch is now an sg13_hv NMOS header between vddl and the
+logic rail vddl_sw, and the logic ground stays on vss.
