@@ -44,8 +44,8 @@ rtest test_src test 100
 vrstn vrst_n 0 2.6
 vrstp vrst_p 0 0.5
 xpd nw pp 0 photodiode_dj
-iexp_n nw 0 pwl(0 0 {texp} 0 {texp+10n} 3n {texp_end} 3n {texp_end+10n} 0)
-iexp_p nw pp pwl(0 0 {texp} 0 {texp+10n} 2n {texp_end} 2n {texp_end+10n} 0)
+iexp_n nw 0 pwl(0 0 {texp} 0 {texp+10n} 2n {texp_end} 2n {texp_end+10n} 0)
+iexp_p nw pp pwl(0 0 {texp} 0 {texp+10n} 4.5n {texp_end} 4.5n {texp_end+10n} 0)
 xpix nw pp col_n col_p vrst_n vrst_p pix_rstn pix_rstp pix_seln pix_selp vdd_bench 0 pixel_dj
 
 * row driver: reset while rst_req or cal, and while the column is off; this row selected
@@ -60,6 +60,37 @@ ccoln col_n 0 500f
 ccolp col_p 0 500f
 csum xcol.xcore.sum 0 10f
 cvout_wire vout 0 50f
+
+* estimated routes of the chip's control lines to the column, 20 fF each
+croute_clk clk 0 20f
+croute_en en 0 20f
+croute_rst_n rst_n 0 20f
+croute_row_start row_start 0 20f
+croute_test test 0 20f
+
+* estimated routes between the logic and the column, 5 fF each
+croute_clk_g clk_g 0 5f
+croute_rstn_g rstn_g 0 5f
+croute_l_ready l_ready 0 5f
+croute_l_c5 l_c5 0 5f
+croute_l_c4 l_c4 0 5f
+croute_l_c3 l_c3 0 5f
+croute_l_c2 l_c2 0 5f
+croute_l_c1 l_c1 0 5f
+croute_l_c0 l_c0 0 5f
+croute_l_rst_req l_rst_req 0 5f
+croute_l_cal l_cal 0 5f
+croute_l_az l_az 0 5f
+croute_l_fb l_fb 0 5f
+croute_l_cn l_cn 0 5f
+croute_l_cp l_cp 0 5f
+croute_l_win l_win 0 5f
+croute_l_boost l_boost 0 5f
+croute_l_caz l_caz 0 5f
+croute_l_csel l_csel 0 5f
+croute_l_clatch l_clatch 0 5f
+croute_l_sample_n l_sample_n 0 5f
+croute_l_sample_p l_sample_p 0 5f
 
 * next ADC
 xcload vout 0 cap_cmim w=25.8u l=25.8u

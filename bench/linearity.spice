@@ -86,8 +86,8 @@ xcload vout 0 cap_cmim w=25.8u l=25.8u
 
 .tran 2n {tstop} 0 10n
 .control
-save v(vout) v(nw) v(pp) v(fb) v(az) v(cn) v(cp)
+save v(vout) v(nw) v(pp) v(fb) v(az) v(cn) v(cp) v(vref)
 run
-wrdata linearity.dat v(vout) v(nw) v(pp) v(fb) v(az) v(cn) v(cp)
+wrdata linearity.dat v(vout) v(nw) v(pp) v(fb) v(az) v(cn) v(cp) v(vref)
 .endc
 .end

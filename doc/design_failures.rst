@@ -78,10 +78,21 @@ sequencer ran at twice the clock. The bridge now has one threshold at vddl/2.
 Whole-column run too long
 -------------------------
 
-ngspice sets the truncation tolerance to 1 whenever an XSPICE device is present, which made
-one tt run of the whole column take about 25 minutes. The bench sets xtrtol back to the usual
-7 for the analog part, which halved the time without moving the calibrated output by more
-than 0.02 mV over the first calibration cycle.
+ngspice sets the truncation tolerance to 1 whenever an XSPICE device is present. The bench
+sets xtrtol back to the usual 7 for the analog part. Over the first 6 us at tt this cut the
+run from 139 s to 97 s and moved the settled output of the first calibration transfer by
+0.06 mV; a run with reltol 1e-5 and chgtol 1e-15 agreed with the trtol 1 run to 0.01 mV.
+
+Simulation stopped at clock edges
+---------------------------------
+
+With trtol at 7, ngspice stopped with "timestep too small" about 0.6 ns into a clock edge,
+at slow_cold in the whole-column bench and at tt once the synthesised logic was placed as
+transistors. The stalled nodes had only gate capacitance: the clock input of the column and
+the nets of the logic. The benches now carry estimated routes, 20 fF on each control line
+from the chip, 5 fF on each line between the logic and the column and 2 fF on each internal
+net of the synthesised logic, after which the whole column runs at every corner. The power
+bench with the logic on transistors still stops later in the run, and is listed as pending.
 
 Logic ground footer shorted by the substrate
 --------------------------------------------

@@ -36,7 +36,8 @@ has not been made yet is marked as open, and its item stands in signoff/pending.
        difference between units and sink moves code 32 by 3 LSB.
      - blocks calibration_loop
      - Replica diodes carrying 2 uA drive both gate lines for the first 2 us after enable.
-     - dac bench (unit and sink error at the first window); column bench at slow_cold
+     - dac bench (unit and sink error at the first window); column bench, dac_unit_na and
+       dac_sink_na over the first DAC window, run once at slow_cold (SLOW_COLD_DAC)
    * - 4
      - The p+ path clipped at 3.0 V: col_p reached 2.65 V and vout 2.48 V with vrst_p = 0.6 V.
      - blocks nonlinearity_p
@@ -55,8 +56,8 @@ has not been made yet is marked as open, and its item stands in signoff/pending.
      - device stress
      - Outside calibration decisions and the monitor mode the preamplifier input is parked at
        vcmp and the latch-side plates are clamped to vddl, also in power-down.
-     - comparator bench (plates at vddl under a 1 V input swing); column bench (open: the
-       highest latch-input voltage over the read is not printed yet)
+     - comparator bench (plates at vddl under a 1 V input swing); column bench,
+       latch_input_max_v over the row read
    * - 7
      - A seed's comparator offset cannot be compared with its calibration across two decks,
        because mismatch draws follow the parse order.
@@ -85,7 +86,8 @@ has not been made yet is marked as open, and its item stands in signoff/pending.
      - makes active_power incomplete
      - active_power comes from a bench with the synthesised logic as kit cells, averaged over
        a row read.
-     - power bench
+     - power bench (open: the run with the logic on transistors does not finish, see
+       signoff/pending); the column bench prints read_uw without the logic
    * - 12
      - A ground footer under the logic is shorted on silicon: the kit cells tie their NMOS
        bodies to their VSS rail, whose taps contact the common substrate at vss. In SPICE the

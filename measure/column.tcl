@@ -2,7 +2,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set names {en ready clatch cmp vout vcmp vref az cp sample_n sample_p nw pp vddl code5 code4 code3 code2 code1 code0
-    win row_start lp lm unit sink}
+    win row_start lp lm unit sink supply_w}
 
 # fingers of the DAC's fixed sink
 set sink_fingers 32
@@ -113,6 +113,9 @@ proc column_figures {table} {
     set latch_max [expr {max([measure::maximum $t $lp $t_row [expr {$t_sp + 200e-9}]], \
         [measure::maximum $t $lm $t_row [expr {$t_sp + 200e-9}]])}]
     measure::print latch_input_max_v $latch_max
+
+    # power over the read, from row start to the p+ strobe, without the logic
+    measure::print read_uw [expr {[measure::average $t $supply_w $t_row $t_sp] * 1e6}]
 
     set nw_step [expr {[measure::at $t $nw $t_sn] - [measure::at $t $nw $t_az]}]
     set pp_step [expr {[measure::at $t $pp $t_cp] - [measure::at $t $pp $t_sp]}]

@@ -1,7 +1,7 @@
 # Figures of the linearity bench, from the waveforms that bench/linearity.spice writes.
 source [file join [file dirname [info script]] lib.tcl]
 
-set names {vout nw pp fb az cn cp}
+set names {vout nw pp fb az cn cp vref}
 
 # levels that a stimulus holds for at least min_length seconds within [t0, t1]:
 # a list of {end level}, each end being the last sample of its level
@@ -26,7 +26,7 @@ proc plateaus {times values t0 t1 tolerance min_length} {
 }
 
 # output against the node over one transfer; prints the INL and the gain
-proc transfer_figures {t node vout t0 t1 label} {
+proc transfer_figures {t node vout vref t0 t1 label} {
     set levels {}
     set outputs {}
     foreach plateau [plateaus $t $node $t0 $t1 1e-3 200e-9] {
@@ -40,6 +40,10 @@ proc transfer_figures {t node vout t0 t1 label} {
     lassign [measure::line_fit $levels $outputs] slope
     measure::print inl_${label}_pct [measure::inl_pct $levels $outputs]
     measure::print gain_${label} [expr {abs($slope)}]
+    # output at the sampled level, against vref: the transfer's own offset
+    set first_end [lindex [lindex [plateaus $t $node $t0 $t1 1e-3 200e-9] 0] 0]
+    set offset [expr {[lindex $outputs 0] - [measure::at $t $vref [expr {$first_end - 10e-9}]]}]
+    measure::print offset_${label}_mv [expr {$offset * 1e3}]
 }
 
 proc linearity_figures {table} {
@@ -55,13 +59,13 @@ proc linearity_figures {table} {
     set az_back ""
     foreach edge [measure::crossings $t $az $half rise] { if {$edge > $fb_on} { set az_back $edge; break } }
     if {$az_back eq ""} { error "no return to unity gain after the n-well transfer" }
-    transfer_figures $t $nw $vout $fb_on $az_back n
+    transfer_figures $t $nw $vout $vref $fb_on $az_back n
 
     # p+ transfer: Cs_p connected again until the end
     set cp_on ""
     foreach edge [measure::crossings $t $cp $half rise] { if {$edge > $az_back} { set cp_on $edge; break } }
     if {$cp_on eq ""} { error "Cs_p never connected for the p+ transfer" }
-    transfer_figures $t $pp $vout $cp_on [lindex $t end] p
+    transfer_figures $t $pp $vout $vref $cp_on [lindex $t end] p
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "linearity.tcl"} {

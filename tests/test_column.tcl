@@ -98,7 +98,9 @@ proc synthetic_column {offset lsb threshold gain_n gain_p {lp_peak 1.05} {lm_pea
         for {set bit 5} {$bit >= 0} {incr bit -1} {
             lappend row [expr {($code_now >> $bit) & 1 ? $vddl : 0}]
         }
-        lappend row $win $row_start $lp $lm $unit $sink
+        # 150 uW while reading, 400 uW before
+        set supply [expr {$t >= $t_read - 100e-9 && $t < $t_sp ? 150e-6 : 400e-6}]
+        lappend row $win $row_start $lp $lm $unit $sink $supply
         lappend rows $row
     }
     set table [dict create names [linsert $::names 0 time] rows $rows]
@@ -140,6 +142,7 @@ check_near "smaller gain, p+ smaller" [dict get $figures read_gain_min] 0.90 0.0
 check_near "DAC unit current" [dict get $figures dac_unit_na] 3.1 0.05
 check_near "DAC sink current per finger" [dict get $figures dac_sink_na] 2.9 0.05
 check_near "latch input, lm higher" [dict get $figures latch_input_max_v] 1.1 0.001
+check_near "power over the read" [dict get $figures read_uw] 150.0 1.0
 
 # the other order of gains, a negative threshold and offset
 lassign [synthetic_column -12.0e-3 0.9e-3 -1.6e-3 0.80 0.97 1.15 1.0] table expected code

@@ -48,3 +48,16 @@ close $handle
 check_error "short row" { measure::read_wrdata $short {a b} }
 check_error "missing file" { measure::read_wrdata [file join $directory none.dat] {a b} }
 check_error "unknown column" { measure::column $table c }
+
+# average: 1 V for the first half of 0..2 us, 3 V after, averaged over 0.5..1.5 us gives 2 V
+set times {0 1e-6 1e-6 2e-6}
+set step {1 1 3 3}
+check_near "average across a step" [measure::average $times $step 0.5e-6 1.5e-6] 2.0 1e-9
+check_near "average of one level" [measure::average $times $step 1.2e-6 1.8e-6] 3.0 1e-9
+check_error "average over no time" { measure::average $times $step 1e-6 1e-6 }
+
+# maximum: a 2 V peak inside the window, a 5 V one outside it
+set times {0 1e-6 2e-6 3e-6 4e-6}
+set peaks {0 2 0 5 0}
+check_near "maximum inside the window" [measure::maximum $times $peaks 0.5e-6 2.2e-6] 2.0 1e-12
+check_near "maximum at the window edge" [measure::maximum $times $peaks 2.5e-6 3e-6] 5.0 1e-12

@@ -12,6 +12,8 @@ module reset_tb;
   wire [5:0] code;
   integer unknown = 0;
   integer checks = 0;
+  integer recalibration_failures = 0;
+  logic ready_early = 1'b0;
 
   column_logic dut (.*);
 
@@ -40,10 +42,20 @@ module reset_tb;
       cmp = $random;
       check_outputs();
     end
-    // reset again in the middle of calibration
+    // reset again in the middle of calibration, as en falling does; the next release must
+    // start a new calibration from the start-up wait and raise ready only at its end
     rst_n = 1'b0;
     #1 check_outputs();
+    if (ready !== 1'b0) recalibration_failures = recalibration_failures + 1;
+    @(negedge clk) rst_n = 1'b1;
+    repeat (200) @(negedge clk) begin
+      if (ready !== 1'b0) ready_early = 1;
+      check_outputs();
+    end
+    repeat (40) @(negedge clk) check_outputs();
+    if (ready_early || ready !== 1'b1) recalibration_failures = recalibration_failures + 1;
     $display("checks = %0d", checks);
+    $display("recalibration_failures = %0d", recalibration_failures);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end
