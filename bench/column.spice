@@ -47,9 +47,6 @@ xbuf_sample_p l_sample_p b_sample_p vddl_sw 0 sg13g2_buf_1
 
 .tran 2n {tstop} 0 10n
 .control
-* ngspice cuts trtol to 1 for any XSPICE device; the bridges and the logic need no
-* truncation control, so the analog part keeps the usual 7
-set xtrtol=7
 save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) @n.xcol.xcore.xdac.xmu0.nsg13_hv_pmos[ids] @n.xcol.xcore.xdac.xms.nsg13_hv_nmos[ids] i(vvdd) i(vvddl) v(vdd_src) v(vddl_src)
 run
 * power of the column from both supplies, the logic in Icarus drawing none

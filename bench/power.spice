@@ -17,6 +17,8 @@ xlogic clk_g rstn_g row_start test cmp l_ready l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_r
 + l_az l_fb l_cn l_cp l_win l_boost l_caz l_csel l_clatch l_sample_n l_sample_p vddl_sw 0 column_logic
 .include $ROOT/build/synth/column_logic_wires.spice
 
+* with trtol 7 the synthesised logic stops the run with timestep too small at a clock edge
+.options trtol=1
 .tran 2n {tstop} 0 10n
 .control
 save v(row_start) v(sample_p) v(vdd_src) v(vddl_src) i(vvdd) i(vvddl)

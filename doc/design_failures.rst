@@ -75,23 +75,24 @@ The bridges into the logic had separate low and high thresholds. Between them th
 passes an unknown state, and Icarus counts 0 to x and x to 1 as two rising edges, so the
 sequencer ran at twice the clock. The bridge now has one threshold at vddl/2.
 
-Whole-column run too long
--------------------------
+Whole-column run stalled with a loose truncation tolerance
+---------------------------------------------------------
 
-ngspice sets the truncation tolerance to 1 whenever an XSPICE device is present. The bench
-sets xtrtol back to the usual 7 for the analog part. Over the first 6 us at tt this cut the
-run from 139 s to 97 s and moved the settled output of the first calibration transfer by
-0.06 mV; a run with reltol 1e-5 and chgtol 1e-15 agreed with the trtol 1 run to 0.01 mV.
+ngspice sets the truncation tolerance to 1 whenever an XSPICE device is present. Setting it
+back to 7 (xtrtol) cut the first 6 us at tt from 139 s to 97 s and moved the settled output of
+the first calibration transfer by 0.06 mV, but the run then stopped with "timestep too small"
+at clock edges, first at slow_cold and, after the route estimates below, in a mismatch sample
+at slow_cold. The whole-column bench now keeps ngspice's own setting.
 
 Simulation stopped at clock edges
 ---------------------------------
 
 With trtol at 7, ngspice stopped with "timestep too small" about 0.6 ns into a clock edge,
-at slow_cold in the whole-column bench and at tt once the synthesised logic was placed as
-transistors. The stalled nodes had only gate capacitance: the clock input of the column and
+in the whole-column bench at slow_cold and in the power bench at tt, where the synthesised
+logic is placed as transistors. The stalled nodes had only gate capacitance: the clock input of the column and
 the nets of the logic. The benches now carry estimated routes, 20 fF on each control line
 from the chip, 5 fF on each line between the logic and the column and 2 fF on each internal
-net of the synthesised logic, after which the whole column runs at every corner. The power
+net of the synthesised logic, after which the nominal whole column ran at every corner. The power
 bench with the logic on transistors still stops later in the run, and is listed as pending.
 
 Logic ground footer shorted by the substrate
