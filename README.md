@@ -25,10 +25,31 @@ without a frame store.
 
 Figures of the whole column come from transistor-level schematics in ngspice (no layout is
 drawn yet), with the logic in Icarus through d_cosim, or as synthesised sg13g2_stdcell cells
-in the power benches. Every figure below names the bench and corner of the CI run that made
-it; `signoff run signoff/alncolumntrim.toml` prints them all.
+in the power benches. `signoff run signoff/alncolumntrim.toml` prints them all.
 
-RESULTS_TABLE
+All figures are from the CI run of commit 7e90d40 (`.ci/run` on a clean clone, 8 cores),
+which ended SIGNOFF OPEN. "Worst" is the worst value over the corners and mismatch samples
+that the row names. Every figure comes from the schematic.
+
+| Row | Limit | Worst | Where | Bench |
+|---|---|---|---|---|
+| function_typical | at least 0.7 V/V | 0.843 V/V | tt | column |
+| function_corners | at least 0.7 V/V | 0.823 V/V | slow_hot | column |
+| ready_time | at most 25 us | 22.32 us | every corner | column |
+| calibration_loop | at most 1.5 LSB | 0.971 LSB | slow_cold, sample 2 of 2 | column |
+| active_power | at most 250 uW | not measured | tt | power (pending) |
+| cds_settling | at most 1 mV | 0.0133 mV | slow_hot | settling |
+| nonlinearity_n | at most 1 % | 0.197 % | slow_hot | linearity |
+| nonlinearity_p | at most 1 % | 0.271 % | slow_hot | linearity |
+| powerdown_current | at most 200 nA | 196.6 nA | fast_hot | powerdown |
+| noise (stretch, estimate) | at most 600 uV | 463 uV | slow_hot | noise |
+| loop_stability | at least 60 deg | 85.3 deg | fast_hot | loop |
+| logic_reset | 0 unknown outputs | 0 | Icarus | logic |
+
+The power bench, with the synthesised logic on transistors, did not finish in its 30 minutes.
+Without the logic, the column bench reads 107.5 uW from both supplies over the row read at tt
+(read_uw), 119.9 uW at fast_hot. The residual offset rows and the model's agreement wait for
+the model, and the logic's bench and slack rows for the logic's flow.
 
 Rows that are not met, and every part not built yet, stand in signoff/pending with their
 reason.
@@ -52,7 +73,11 @@ Two commands do all the set-up on a fresh machine with the tools above:
 
 `make sim BENCH=loop CORNER=slow_hot` runs one bench at one corner.
 
-RUN_TIMES
+## Run times
+
+One whole-column run at tt (`make column`) takes about 21 minutes of CPU time. CI, with twelve
+whole-column runs, the power bench's 30 minutes and the short benches, took 52 minutes on
+8 cores and 287 CPU minutes in all, so about 2 hours 25 minutes are expected on 2 cores.
 
 ## Files
 
