@@ -29,7 +29,8 @@ proc plateaus {times values t0 t1 tolerance min_length} {
 proc transfer_figures {t node vout vref t0 t1 label} {
     set levels {}
     set outputs {}
-    foreach plateau [plateaus $t $node $t0 $t1 1e-3 200e-9] {
+    set steps [plateaus $t $node $t0 $t1 1e-3 200e-9]
+    foreach plateau $steps {
         lassign $plateau end level
         lappend levels $level
         lappend outputs [measure::at $t $vout [expr {$end - 10e-9}]]
@@ -41,7 +42,7 @@ proc transfer_figures {t node vout vref t0 t1 label} {
     measure::print inl_${label}_pct [measure::inl_pct $levels $outputs]
     measure::print gain_${label} [expr {abs($slope)}]
     # output at the sampled level, against vref: the transfer's own offset
-    set first_end [lindex [lindex [plateaus $t $node $t0 $t1 1e-3 200e-9] 0] 0]
+    set first_end [lindex $steps 0 0]
     set offset [expr {[lindex $outputs 0] - [measure::at $t $vref [expr {$first_end - 10e-9}]]}]
     measure::print offset_${label}_mv [expr {$offset * 1e3}]
 }
