@@ -75,7 +75,7 @@ rc0 c0 0 100
 * blocks
 xbias iref nb pb pd pdb vdd 0 column_bias
 xload col_n col_p nb pb pd pdb vdd 0 column_load
-xcore col_n col_p vcm vref vout nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl 0 cds_core
+xcore col_n col_p vcm vref vout vout nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl 0 cds_core
 
 * estimated wire loads and the next ADC
 ccoln col_n 0 500f

@@ -32,7 +32,7 @@ RCPS cps_s colps 20k noisy=0
 CCPS colps 0 2p
 IREFS vdd nbs 2u
 XMDIOS nbs nbs 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS colns colps vcms vrefs vouts sums nbs pd pdb hi lo hi lo lo hi hi lo hi lo vdd 0 cds_amp
+XS colns colps vcms vrefs vouts vouts sums nbs pd pdb hi lo hi lo lo hi hi lo hi lo vdd 0 cds_amp
 XCLS vouts 0 cap_cmim w=25.82u l=25.82u
 CWVOS vouts 0 20f
 CWSUMS sums 0 15f
@@ -53,7 +53,7 @@ RCPT cpt_s colpt 20k noisy=0
 CCPT colpt 0 2p
 IREFT vdd nbt 2u
 XMDIOT nbt nbt 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XT colnt colpt vcmt vreft voutt sumt nbt pd pdb lo hi lo hi hi lo hi lo lo hi vdd 0 cds_amp
+XT colnt colpt vcmt vreft voutt voutt sumt nbt pd pdb lo hi lo hi hi lo hi lo lo hi vdd 0 cds_amp
 XCLT voutt 0 cap_cmim w=25.82u l=25.82u
 CWVOT voutt 0 20f
 CWSUMT sumt 0 15f

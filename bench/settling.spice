@@ -52,7 +52,7 @@ RCPB cpb_s cpb 1k
 RCN cn_s cn 1k
 RCNB cnb_s cnb 1k
 
-XDUT col_n col_p vcm vref vout sum nb pd pdb az azb ref refb fb fbb cn cnb cp cpb vdd 0 cds_amp
+XDUT col_n col_p vcm vref vout vout sum nb pd pdb az azb ref refb fb fbb cn cnb cp cpb vdd 0 cds_amp
 
 * next ADC and wire estimates
 XCL vout 0 cap_cmim w=25.82u l=25.82u

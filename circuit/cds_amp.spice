@@ -1,6 +1,6 @@
 * switched-capacitor CDS amplifier
 
-.subckt cds_amp col_n col_p vcm vref vout sum nb pd pdb az azb ref refb fb fbb cn cnb cp cpb vdd vss
+.subckt cds_amp col_n col_p vcm vref vout vfb sum nb pd pdb az azb ref refb fb fbb cn cnb cp cpb vdd vss
 
 XOTA vcm sum vout nb pd pdb vdd vss ota_fc
 
@@ -48,10 +48,10 @@ XMREFN cfo ref vref vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 XMREFP cfo refb vref vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2x NMOS width
 
-* Cf output plate to vout
-XMFBN cfo fb vout vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Cf output plate to vfb, which the column joins to vout
+XMFBN cfo fb vfb vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * in the loop, Ron well below 1/(2 pi f Cf)
-XMFBP cfo fbb vout vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFBP cfo fbb vfb vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * carries the high half of the swing
 
 .ends cds_amp

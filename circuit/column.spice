@@ -9,8 +9,8 @@ xpower en rst_n clk vddl_sw clk_g rstn_g en_l pd pdb vdd vddl vss logic_power
 xbias iref nb pb pd pdb vdd vss column_bias
 xload col_n col_p nb pb pd pdb vdd vss column_load
 
-* core
-xcore col_n col_p vcm vref vout nb pb pd pdb az fb cn cp win boost code5 code4 code3 code2 code1 code0 vdd vddl vss cds_core
+* core, with the feedback return joined to the OTA output
+xcore col_n col_p vcm vref vout vout nb pb pd pdb az fb cn cp win boost code5 code4 code3 code2 code1 code0 vdd vddl vss cds_core
 
 * comparator on the output against vcmp
 xcmp vout vcmp cmp_raw caz csel clatch nb pb pd pdb vdd vddl vss comparator
