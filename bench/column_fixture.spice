@@ -7,9 +7,13 @@ rvdd vdd_src vdd 1
 vvddl vddl_src 0 {vddl}
 rvddl vddl_src vddl 1
 
-* bench supplies of the pixel and the row driver, apart so they stay out of the column's current
+* bench supplies of the row driver, apart so they stay out of the column's current
 vvdd_bench vdd_bench 0 {vdd}
 vvddl_bench vddl_bench 0 {vddl}
+
+* pixel supply on its own source: the n-well follower carries the column sink's current,
+* which the power figures count
+vvdd_pix vdd_pix 0 {vdd}
 
 * references through their source impedance
 vvref vref_src 0 1.4
@@ -46,7 +50,7 @@ vrstp vrst_p 0 0.5
 xpd nw pp 0 photodiode_dj
 iexp_n nw 0 pwl(0 0 {texp} 0 {texp+10n} 2n {texp_end} 2n {texp_end+10n} 0)
 iexp_p nw pp pwl(0 0 {texp} 0 {texp+10n} 4.5n {texp_end} 4.5n {texp_end+10n} 0)
-xpix nw pp col_n col_p vrst_n vrst_p pix_rstn pix_rstp pix_seln pix_selp vdd_bench 0 pixel_dj
+xpix nw pp col_n col_p vrst_n vrst_p pix_rstn pix_rstp pix_seln pix_selp vdd_pix 0 pixel_dj
 
 * row driver: reset while rst_req or cal, and while the column is off; this row selected
 xrownor row_idle rst_req cal vddl_bench 0 sg13g2_nor2_1
