@@ -1,76 +1,85 @@
-loop gain of the OTA in the CDS transfer loop
+loop gain of the core in its CDS transfer state
 
-* The loop is broken at the OTA output with Tian's double injection: a voltage run and a
-* current run at the same node give the true loop gain with every load left in place.
-* The transfer network repeats the devices of cds_amp in their transfer states
-* (az=0 ref=0 fb=1 cn=1 cp=0), because the break point lies inside that cell.
+* The core holds the transfer state (az=0, fb=1, cn=1, cp=0, DAC window shut), and the loop is
+* broken between its OTA output vout and its feedback return vfb, which the column joins.
+* Tian's double injection there, a voltage run and a current run, gives the true loop gain with
+* every load in place.
 
 .param vcm_level=1.0 vref_level=1.4
 
-* supplies and references
-VDD vdd 0 {vdd}
-VPD pd 0 0
-VPDB pdb 0 {vdd}
-VCM vcm_s 0 {vcm_level}
-RCM vcm_s vcm 1k
-VREF vref_s 0 {vref_level}
-RREF vref_s vref 1k
-VCOLN coln_s 0 1.2
-RCOLN coln_s col_n 20k
-VCOLP colp_s 0 2.0
-RCOLP colp_s col_p 20k
-CCOLN col_n 0 1p
-CCOLP col_p 0 1p
+* supplies through their source resistance
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vvddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 1
 
-* bench bias, 2 uA into an nb diode
-IREF vdd nb 2u
-XMDIO nb nb 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* references
+vvref vref_src 0 {vref_level}
+rvref vref_src vref 100
+cvref vref 0 10p
+vvcm vcm_src 0 {vcm_level}
+rvcm vcm_src vcm 100
+cvcm vcm 0 10p
 
-* OTA and loop break
-XOTA vcm sum oa nb pd pdb vdd 0 ota_fc
-VX vo oa DC 0 AC 1
-IX 0 vo DC 0 AC 0
+* bench bias as the column builds it: 2 uA into an nb diode, pb from a mirror of it
+iiref vdd iref_src 2u
+riref iref_src nb 1k
+xmbias_n nb nb 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbias_feed pb nb 0 0 sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbias_p pb pb vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* output load and wire estimates
-XCL vo 0 cap_cmim w=25.82u l=25.82u
-CWVO vo 0 20f
-CWSUM sum 0 15f
-CWCFO cfo 0 20f
-CDAC sum 0 30f
+* power-down lines held active
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vpdb pdb_src 0 {vdd}
+rpdb pdb_src pdb 1k
 
-* capacitors
-XCSN csn col_n cap_cmim w=14.14u l=14.14u
-XCSP csp col_p cap_cmim w=14.14u l=14.14u
-XCF sum cfo cap_cmim w=14.14u l=14.14u
+* column lines: follower output resistance at 3 uA and the line of a tall array
+vcoln coln_src 0 1.2
+rcoln coln_src col_n 20k
+vcolp colp_src 0 2.0
+rcolp colp_src col_p 20k
 
-* switches in transfer states
-XMAZN vo 0 sum 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMAZP vo vdd sum vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMAZND sum vdd sum 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMAZPD sum 0 sum vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCNN csn vdd sum 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMCNP csn 0 sum vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XMCNND sum 0 sum 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMCNPD sum vdd sum vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMCPN csp 0 sum 0 sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMCPP csp vdd sum vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-XMCPND sum vdd sum 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMCPPD sum 0 sum vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u
-XMREFN cfo 0 vref 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMREFP cfo vdd vref vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMFBN cfo vdd vo 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMFBP cfo 0 vo vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* transfer state at 1.2 V through 100 ohm
+rfb fb vddl 100
+rcn cn vddl 100
+raz az 0 100
+rcp cp 0 100
+rwin win 0 100
+rboost boost 0 100
 
-* DC paths for the floating plates, noiseless and far below the loop band
-* VSH sets the output level: sum sits at vcm, so vout = vcm - VSH
-RDC vsh_n sum 1e9 noisy=0
-VSH vsh_n vo DC -0.4
-RDCP csp sum 1e9 noisy=0
+* DAC at mid code
+rc5 c5 vddl 100
+rc4 c4 0 100
+rc3 c3 0 100
+rc2 c2 0 100
+rc1 c1 0 100
+rc0 c0 0 100
 
-.options num_threads=1
+* the core, broken between vout and vfb
+xcore col_n col_p vcm vref vout vfb nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl 0 cds_core
+vx vfb vout dc 0 ac 1
+ix 0 vfb dc 0 ac 0
+
+* next ADC and estimated wire loads
+xcload vout 0 cap_cmim w=25.8u l=25.8u
+cvout_wire vout 0 50f
+ccoln col_n 0 500f
+ccolp col_p 0 500f
+* summing node, inside the core: its estimate goes once the core is extracted
+csum xcore.sum 0 10f
+
+* The summing island has no DC path in the transfer state. A 1 GOhm return from the far side
+* of the break sets it, so the whole DC loop still runs through the break, and its corner
+* (about 0.5 kHz on 300 fF) lies far below the band. vsh sets the output level:
+* the island sits at vcm, so vout = vcm - vsh.
+rdc vsh_n xcore.sum 1e9 noisy=0
+vsh vsh_n vfb dc -0.4
+
 .control
 let pm_min = 1000
 let fu_min = 0
+let fu_max = 0
 let levels = vector(3)
 let levels[0] = -0.4
 let levels[1] = 0.4
@@ -82,13 +91,13 @@ while k < 3
   alter @vx[acmag] = 1
   alter @ix[acmag] = 0
   op
-  print v(vo) v(sum)
+  print v(vout) v(xcore.sum)
   ac dec 40 1k 1g
   set vrun = $curplot
   alter @vx[acmag] = 0
   alter @ix[acmag] = 1
   ac dec 40 1k 1g
-  let tv = -{$vrun}.v(oa)/{$vrun}.v(vo)
+  let tv = -{$vrun}.v(vout)/{$vrun}.v(vfb)
   let ia = -i(vx)
   let ti = -ia/(1 + ia)
   let tl = (tv*ti - 1)/(tv + ti + 2)
@@ -96,9 +105,10 @@ while k < 3
   let tph = 180/pi*cph(tl)
   meas ac fu when tdb=0 fall=1
   meas ac phu find tph at=fu
+  meas ac dc_gain_db find tdb at=1k
   let pm = 180 + phu
   let vlevel = 1.0 - shift
-  echo "output $&vlevel V: unity-gain $&fu Hz, margin $&pm deg"
+  echo "output $&vlevel V: loop gain $&dc_gain_db dB at 1 kHz, unity gain $&fu Hz, margin $&pm deg"
   if pm < pm_min
     let pm_min = pm
     let fu_min = fu
@@ -107,6 +117,6 @@ while k < 3
 end
 echo "phase_margin_deg = $&pm_min"
 let fu_mhz = fu_min/1e6
- echo "loop_unity_mhz = $&fu_mhz"
+echo "loop_unity_mhz = $&fu_mhz"
 .endc
 .end
