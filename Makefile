@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth column sim test unit signoff pending clean
+.PHONY: all rtl synth column sim test unit signoff pending crossings clean
 
 all: rtl synth
 
@@ -42,6 +42,10 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# crossings of the specification's ranges, outside CI, into doc/crossings.rst
+crossings: all
+	tclsh crossings/run.tcl
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
