@@ -79,7 +79,7 @@ vsh vsh_n vfb dc -0.4
 .control
 let pm_min = 1000
 let fu_min = 0
-let fu_max = 0
+let misplaced = 0
 let levels = vector(3)
 let levels[0] = -0.4
 let levels[1] = 0.4
@@ -87,11 +87,18 @@ let levels[2] = -1.4
 let k = 0
 while k < 3
   let shift = levels[k]
+  set shift_text = "$&shift"
   alter vsh dc = $&shift
   alter @vx[acmag] = 1
   alter @ix[acmag] = 0
   op
   print v(vout) v(xcore.sum)
+  let deviation = abs(v(vout) - (1.0 - $shift_text))
+  set deviation_text = "$&deviation"
+  setplot const
+  if $deviation_text > 0.05
+    let misplaced = misplaced + 1
+  end
   ac dec 40 1k 1g
   set vrun = $curplot
   alter @vx[acmag] = 0
@@ -115,8 +122,14 @@ while k < 3
   end
   let k = k + 1
 end
-echo "phase_margin_deg = $&pm_min"
-let fu_mhz = fu_min/1e6
-echo "loop_unity_mhz = $&fu_mhz"
+* An output off its level means the summing island lost its DC return (in an extraction that
+* renames the net, say), and then the margin belongs to another circuit: no figure is printed.
+if misplaced > 0
+  echo "the output missed its level at $&misplaced of 3 operating points"
+else
+  echo "phase_margin_deg = $&pm_min"
+  let fu_mhz = fu_min/1e6
+  echo "loop_unity_mhz = $&fu_mhz"
+end
 .endc
 .end
