@@ -5,6 +5,8 @@ pixel follower linearity over a 1 V swing, and the junction clamps under bright 
 * that the column bench plans (2 nA n-well, 4.5 nA p+): first p+ light alone, which drives
 * p+ up into the p+/n-well junction, then both, which drive the n-well down into the
 * n-well/p-substrate junction and p+ with it.
+* A second pixel, its reset and select off, gives the p+ level at which the reset's leakage
+* reaches the p+ dark current of the cited fit (pp_floor_v), from a DC sweep of p+.
 
 .include $ROOT/bench/photodiode_dj.spice
 
