@@ -1,0 +1,469 @@
+# cds_core layout: CDS amplifier, trim DAC and their level shifters on IHP SG13G2
+#
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cds_core.tcl
+# It writes build/layout/cds_core.gds (and the .mag cells beside it).
+#
+# Devices come from the kit's generators (magic::gencell sg13g2::...), one cell for each size.
+# Devices stand in rows, each row inside its own guard ring. Every terminal leaves its device
+# on Metal2: drains and sources upwards, gates downwards, into a channel beside the row. In
+# the channel each net has a Metal3 track; a net that reaches more than one channel, and every
+# port, also has a Metal4 spine right of the rows. Capacitors use Metal5 and TopMetal1 and
+# come down to Metal2 through via stacks.
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+
+# grid and pitches (um)
+set grid 0.005
+set drop_w 0.2     ;# Metal2 drop, as the device pads
+set via_w 0.3      ;# via landing
+set track_w 0.3
+set track_pitch 0.8
+set spine_pitch 0.9
+set ring_w 0.5     ;# tap ring
+set ring_gap 1.0   ;# device to ring
+set dev_gap 0.6    ;# between device cells
+
+proc snap {v} {
+    global grid
+    return [expr {round($v / $grid) * $grid}]
+}
+proc u {v} { return "[snap $v]um" }
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# ---------------------------------------------------------------- device cells
+
+cellname rename (UNNAMED) cds_scratch
+load cds_scratch
+set cellinfo [dict create]
+
+# read a generated cell's bounding box and port labels from its .mag
+proc read_mag {name} {
+    set f [open $name.mag]
+    set text [read $f]
+    close $f
+    set scale 0.01
+    set layer ""
+    set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+    set labels {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {$layer ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set bx1 [expr {min($bx1, $x1 * $scale)}]; set by1 [expr {min($by1, $y1 * $scale)}]
+            set bx2 [expr {max($bx2, $x2 * $scale)}]; set by2 [expr {max($by2, $y2 * $scale)}]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> l x1 y1 x2 y2 n]} {
+            lappend labels [list $n [expr {($x1 + $x2) / 2.0 * $scale}] [expr {($y1 + $y2) / 2.0 * $scale}]]
+        }
+    }
+    return [list [list $bx1 $by1 $bx2 $by2] $labels]
+}
+
+# one generated cell for each device size
+proc devcell {type args} {
+    global cellinfo
+    set key "$type $args"
+    if {[dict exists $cellinfo $key]} { return [dict get $cellinfo $key] }
+    load cds_scratch
+    set before [cellname list children cds_scratch]
+    box 0 0 0 0
+    set inst gen[dict size $cellinfo]
+    if {$type eq "cap_cmim"} {
+        magic::gencell sg13g2::$type $inst {*}$args
+    } else {
+        magic::gencell sg13g2::$type $inst {*}$args m 1 guard 0 topc 0 botc 1
+    }
+    set name ""
+    foreach c [cellname list children cds_scratch] {
+        if {[lsearch $before $c] < 0} { set name $c }
+    }
+    writeall force $name
+    lassign [read_mag $name] bbox labels
+    set info [dict create name $name bbox $bbox labels $labels]
+    dict set cellinfo $key $info
+    return $info
+}
+
+# ---------------------------------------------------------------- rows
+#
+# A row is a list of items; each item is a placed cell with terminals.
+# Terminal: {side x y net}; side "up" (drain, source, tap) or "down" (gate, capacitor).
+
+set rows {}
+set row_cur {}
+
+proc row_begin {name kind} {
+    global row_cur
+    set row_cur [dict create name $name kind $kind items {} x 0.0 height 0.0]
+}
+
+proc row_gap {dx} {
+    global row_cur
+    dict set row_cur x [expr {[dict get $row_cur x] + $dx}]
+}
+
+# place a MOS cell at the row's running x. nets: diffusion nets in x order, gate nets in x order
+set novia 0
+proc mos {type w l nf dnets gnets} {
+    global row_cur dev_gap novia
+    if {$novia} {
+        set info [devcell $type w $w l $l nf $nf viasrc 0 viadrn 0]
+    } else {
+        set info [devcell $type w $w l $l nf $nf]
+    }
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    set x0 [expr {[dict get $row_cur x] - $bx1}]
+    set diff {}; set gate {}
+    foreach lab [dict get $info labels] {
+        lassign $lab n lx ly
+        if {[string match G* $n]} { lappend gate [list $lx $ly] } else { lappend diff [list $lx $ly] }
+    }
+    set diff [lsort -real -index 0 $diff]
+    set gate [lsort -real -index 0 $gate]
+    if {[llength $diff] != [llength $dnets] || [llength $gate] != [llength $gnets]} {
+        error "mos $type w=$w l=$l nf=$nf: [llength $diff] diffusions and [llength $gate] gates, nets $dnets / $gnets"
+    }
+    set terms {}
+    set k 0
+    foreach d $diff n $dnets {
+        if {$novia} {
+            # drain and source vias staggered above the device, for fingers too close for two vias
+            set yv [expr {$by2 + 0.35 + ($k % 2) * 0.55}]
+            lappend terms [list up [expr {$x0 + [lindex $d 0]}] $yv $n m1 [lindex $d 1]]
+            set by2x [expr {$yv + 0.3}]
+        } else {
+            lappend terms [list up [expr {$x0 + [lindex $d 0]}] [lindex $d 1] $n]
+        }
+        incr k
+    }
+    foreach g $gate n $gnets { lappend terms [list down [expr {$x0 + [lindex $g 0]}] [lindex $g 1] $n] }
+    set item [dict create cell [dict get $info name] x0 $x0 bbox [dict get $info bbox] terms $terms]
+    dict lappend row_cur items $item
+    dict set row_cur x [expr {$x0 + $bx2 + $dev_gap}]
+    set h [expr {max(abs($by1), abs($by2))}]
+    if {[info exists by2x]} { set h [expr {max($h, $by2x)}] }
+    if {$h > [dict get $row_cur height]} { dict set row_cur height $h }
+}
+
+# one transistor of nf fingers, diffusions alternating drain and source
+proc fet {type w l nf d g s} {
+    set dn {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend dn [expr {$i % 2 ? $s : $d}] }
+    set gn [lrepeat $nf $g]
+    mos $type $w $l $nf $dn $gn
+}
+
+# a unit MIM capacitor; both plates come down through via stacks under the unit
+set cap_unit 7.07
+proc cap {top bottom} {
+    global row_cur cap_unit
+    set info [devcell cap_cmim w $cap_unit l $cap_unit]
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    set x0 [expr {[dict get $row_cur x] - $bx1}]
+    # top plate strap on TopMetal1 down to a Metal5 island, bottom plate tab on Metal5
+    set yb [expr {$by1 - 3.2}]
+    set xt [expr {$x0 - 1.6}]
+    set xb [expr {$x0 + 2.2}]
+    set item [dict create cell [dict get $info name] x0 $x0 bbox [dict get $info bbox] \
+        terms [list [list down $xt $yb $top] [list down $xb $yb $bottom]] \
+        cap [list $xt $xb $yb $by1]]
+    dict lappend row_cur items $item
+    dict set row_cur x [expr {$x0 + $bx2 + 1.4}]
+    set h [expr {max(abs($by1) + 3.6, abs($by2))}]
+    if {$h > [dict get $row_cur height]} { dict set row_cur height $h }
+}
+
+proc row_end {} {
+    global rows row_cur
+    lappend rows $row_cur
+}
+
+# ---------------------------------------------------------------- floorplan and wiring
+
+# row kinds: tap layer, tap net, n-well
+proc row_tap {kind} {
+    switch $kind {
+        hvn { return {hvpsc vss 0 hvpsd} }
+        hvp { return {hvnsc vdd 1 hvnsd} }
+        lvn { return {psc vss 0 psd} }
+        lvp { return {nsc vddl 1 nsd} }
+        cap { return {{} {} 0 {}} }
+    }
+}
+
+proc build {top ports} {
+    global rows ring_w ring_gap track_pitch track_w spine_pitch drop_w via_w
+    # ring terminals, row extents; rows end on the right at the same x
+    set xmax 0.0
+    foreach row $rows { set xmax [expr {max($xmax, [dict get $row x])}] }
+    set newrows {}
+    foreach row $rows {
+        set off [expr {$xmax - [dict get $row x]}]
+        set items {}
+        foreach item [dict get $row items] {
+            dict set item x0 [expr {[dict get $item x0] + $off}]
+            set terms {}
+            foreach t [dict get $item terms] {
+                lset t 1 [expr {[lindex $t 1] + $off}]
+                lappend terms $t
+            }
+            dict set item terms $terms
+            if {[dict exists $item cap]} {
+                set cp [dict get $item cap]
+                lset cp 0 [expr {[lindex $cp 0] + $off}]
+                lset cp 1 [expr {[lindex $cp 1] + $off}]
+                dict set item cap $cp
+            }
+            lappend items $item
+        }
+        dict set row items $items
+        lassign [row_tap [dict get $row kind]] tap tapnet well
+        set h [dict get $row height]
+        set xl [expr {$off - $ring_gap - $ring_w}]
+        set xr [expr {$xmax + $ring_gap + $ring_w}]
+        if {$tap ne ""} {
+            set ext [expr {$h + $ring_gap + $ring_w}]
+            set yt [expr {$h + $ring_gap + $ring_w / 2.0}]
+            set items [dict get $row items]
+            lappend items [dict create cell {} terms [list \
+                [list up [expr {$xl + $ring_w / 2.0}] $yt $tapnet v1] \
+                [list up [expr {$xr - $ring_w / 2.0}] $yt $tapnet v1]]]
+            dict set row items $items
+        } else {
+            set ext $h
+        }
+        dict set row ext $ext
+        dict set row xl $xl
+        dict set row xr $xr
+        lappend newrows $row
+    }
+    set rows $newrows
+
+    # drops into channels: channel 2i below row i, 2i+1 above it
+    set nch [expr {2 * [llength $rows]}]
+    set chans [lrepeat $nch {}]
+    set netchans [dict create]
+    set i 0
+    foreach row $rows {
+        foreach item [dict get $row items] {
+            foreach t [dict get $item terms] {
+                lassign $t side x y net
+                set c [expr {$side eq "up" ? 2 * $i + 1 : 2 * $i}]
+                lset chans $c [concat [lindex $chans $c] [list [list $x $net]]]
+                dict lappend netchans $net $c
+            }
+        }
+        incr i
+    }
+    # spines
+    set spines [dict create]
+    set xs [expr {$xmax + $ring_gap + $ring_w + 3.0}]
+    foreach net [concat $ports [lsort [dict keys $netchans]]] {
+        if {[dict exists $spines $net]} continue
+        if {![dict exists $netchans $net]} { error "port $net reaches no device" }
+        set cs [lsort -unique [dict get $netchans $net]]
+        if {[llength $cs] > 1 || [lsearch $ports $net] >= 0} {
+            dict set spines $net $xs
+            set xs [expr {$xs + $spine_pitch}]
+        } elseif {[llength [dict get $netchans $net]] < 2} {
+            error "net $net has a single terminal"
+        }
+    }
+    # tracks in each channel
+    set chtracks {}
+    set chheight {}
+    for {set c 0} {$c < $nch} {incr c} {
+        set span [dict create]
+        foreach d [lindex $chans $c] {
+            lassign $d x net
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] a b
+                dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else {
+                dict set span $net [list $x $x]
+            }
+        }
+        set ivs {}
+        dict for {net ab} $span {
+            lassign $ab a b
+            if {[dict exists $spines $net]} { set b [dict get $spines $net] }
+            lappend ivs [list $a $b $net]
+        }
+        set ivs [lsort -real -index 0 $ivs]
+        set ends {}
+        set tr [dict create]
+        foreach iv $ivs {
+            lassign $iv a b net
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $a} { incr k }
+            if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+            dict set tr $net [list $k $a $b]
+        }
+        lappend chtracks $tr
+        lappend chheight [expr {max(1.6, [llength $ends] * $track_pitch + 0.8)}]
+    }
+
+    # vertical stack, rows aligned on the right towards the spines
+    load $top
+    set spiney [dict create]
+    set y 0.0
+    set i 0
+    set trackys {}
+    foreach row $rows {
+        set ext [dict get $row ext]
+        set cb $y
+        set y [expr {$y + [lindex $chheight [expr {2 * $i}]]}]
+        set yc [expr {$y + $ext}]
+        set y [expr {$yc + $ext}]
+        set ca $y
+        set y [expr {$y + [lindex $chheight [expr {2 * $i + 1}]]}]
+        dict set row yc $yc
+        # track heights: the channel below counts down from the row, the one above up
+        set tb [dict create]
+        dict for {net kab} [lindex $chtracks [expr {2 * $i}]] {
+            lassign $kab k a b
+            dict set tb $net [list [expr {$yc - $ext - 0.4 - ($k + 0.5) * $track_pitch}] $a $b]
+        }
+        set ta [dict create]
+        dict for {net kab} [lindex $chtracks [expr {2 * $i + 1}]] {
+            lassign $kab k a b
+            dict set ta $net [list [expr {$yc + $ext + 0.4 + ($k + 0.5) * $track_pitch}] $a $b]
+        }
+        lappend trackys $tb $ta
+
+        # devices
+        foreach item [dict get $row items] {
+            if {[dict get $item cell] eq ""} continue
+            lassign [dict get $item bbox] bx1 by1 bx2 by2
+            set x0 [dict get $item x0]
+            box [u [expr {$x0 + $bx1}]] [u [expr {$yc + $by1}]] [u [expr {$x0 + $bx1}]] [u [expr {$yc + $by1}]]
+            getcell [dict get $item cell]
+            if {[dict exists $item cap]} {
+                lassign [dict get $item cap] xt xb yb ybot
+                set yb [expr {$yc + $yb}]
+                set ybot [expr {$yc + $ybot}]
+                # bottom plate tab and stack
+                rect metal5 [expr {$xb - 0.5}] [expr {$yb - 0.5}] [expr {$xb + 0.5}] [expr {$ybot + 0.2}]
+                foreach v {via4 via3 via2} { rect $v [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}] }
+                # top plate strap, TopVia1 and stack
+                rect metal6 [expr {$xt - 0.82}] [expr {$yb - 0.8}] [expr {$xt + 0.82}] [expr {$ybot + 0.6 + 0.2}]
+                rect via5 [expr {$xt - 0.45}] [expr {$yb - 0.45}] [expr {$xt + 0.45}] [expr {$yb + 0.45}]
+                foreach v {via4 via3 via2} { rect $v [expr {$xt - 0.2}] [expr {$yb - 0.2}] [expr {$xt + 0.2}] [expr {$yb + 0.2}] }
+            }
+        }
+        # ring and well
+        lassign [row_tap [dict get $row kind]] tap tapnet well diff
+        if {$tap ne ""} {
+            set xl [dict get $row xl]; set xr [dict get $row xr]
+            set yl [expr {$yc - $ext}]; set yh [expr {$yc + $ext}]
+            foreach lay [list $diff metal1 $tap] m {0 0 0.1} {
+                rect $lay [expr {$xl + $m}] [expr {$yl + $m}] [expr {$xr - $m}] [expr {$yl + $ring_w - $m}]
+                rect $lay [expr {$xl + $m}] [expr {$yh - $ring_w + $m}] [expr {$xr - $m}] [expr {$yh - $m}]
+                rect $lay [expr {$xl + $m}] [expr {$yl + $m}] [expr {$xl + $ring_w - $m}] [expr {$yh - $m}]
+                rect $lay [expr {$xr - $ring_w + $m}] [expr {$yl + $m}] [expr {$xr - $m}] [expr {$yh - $m}]
+            }
+            if {$well} { rect nwell [expr {$xl - 0.7}] [expr {$yl - 0.7}] [expr {$xr + 0.7}] [expr {$yh + 0.7}] }
+        }
+        # drops
+        foreach item [dict get $row items] {
+            foreach t [dict get $item terms] {
+                lassign $t side x ty net flag yfrom
+                set ty [expr {$yc + $ty}]
+                set tr [expr {$side eq "up" ? $ta : $tb}]
+                if {![dict exists $tr $net]} { error "no track for $net in row [dict get $row name]" }
+                set tky [lindex [dict get $tr $net] 0]
+                set hw [expr {$drop_w / 2.0}]
+                set hv [expr {$via_w / 2.0}]
+                if {$flag eq "m1"} {
+                    rect metal1 [expr {$x - 0.1}] [expr {$yc + $yfrom}] [expr {$x + 0.1}] [expr {$ty + 0.2}]
+                    rect metal1 [expr {$x - 0.16}] [expr {$ty - 0.21}] [expr {$x + 0.16}] [expr {$ty + 0.21}]
+                }
+                if {$flag eq "v1" || $flag eq "m1"} {
+                    rect metal2 [expr {$x - 0.15}] [expr {$ty - 0.21}] [expr {$x + 0.15}] [expr {$ty + 0.21}]
+                    rect via1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+                }
+                set tend [expr {$tky > $ty ? $tky + $hv + 0.06 : $tky - $hv - 0.06}]
+                rect metal2 [expr {$x - $hw}] $ty [expr {$x + $hw}] $tend
+                rect metal2 [expr {$x - $hv}] [expr {$tky - $hv - 0.06}] [expr {$x + $hv}] [expr {$tky + $hv + 0.06}]
+                rect metal3 [expr {$x - $hv - 0.06}] [expr {$tky - $hv}] [expr {$x + $hv + 0.06}] [expr {$tky + $hv}]
+                rect via2 [expr {$x - $hv}] [expr {$tky - $hv}] [expr {$x + $hv}] [expr {$tky + $hv}]
+            }
+        }
+        # tracks
+        foreach tr [list $tb $ta] {
+            dict for {net yab} $tr {
+                lassign $yab ty a b
+                rect metal3 [expr {$a - $via_w / 2.0 - 0.06}] [expr {$ty - $track_w / 2.0}] [expr {$b + $via_w / 2.0 + 0.06}] [expr {$ty + $track_w / 2.0}]
+                if {[dict exists $spines $net]} {
+                    set sx [dict get $spines $net]
+                    rect metal4 [expr {$sx - $via_w / 2.0}] [expr {$ty - $via_w / 2.0 - 0.06}] [expr {$sx + $via_w / 2.0}] [expr {$ty + $via_w / 2.0 + 0.06}]
+                    rect via3 [expr {$sx - $via_w / 2.0}] [expr {$ty - $via_w / 2.0}] [expr {$sx + $via_w / 2.0}] [expr {$ty + $via_w / 2.0}]
+                    dict lappend spiney $net $ty
+                }
+            }
+        }
+        incr i
+    }
+    # spines and port labels
+    set ytop $y
+    dict for {net sx} $spines {
+        set ys [lsort -real [dict get $spiney $net]]
+        set y1 [lindex $ys 0]
+        set y2 [lindex $ys end]
+        if {[lsearch $ports $net] >= 0} { set y2 [expr {$ytop + 1.0}] }
+        rect metal4 [expr {$sx - $track_w / 2.0}] [expr {$y1 - $via_w / 2.0 - 0.06}] [expr {$sx + $track_w / 2.0}] [expr {$y2 + $via_w / 2.0 + 0.06}]
+    }
+    set idx 1
+    foreach net $ports {
+        set sx [dict get $spines $net]
+        box [u [expr {$sx - $via_w / 2.0}]] [u [expr {$ytop + 0.6}]] [u [expr {$sx + $via_w / 2.0}]] [u [expr {$ytop + 1.0 + $via_w / 2.0}]]
+        label $net c metal4
+        port make $idx
+        incr idx
+    }
+    return $ytop
+}
+
+# ---------------------------------------------------------------- the circuit
+
+set hvn sg13_hv_nmos
+set hvp sg13_hv_pmos
+set lvn sg13_lv_nmos
+set lvp sg13_lv_pmos
+
+# level shifters, one column each (circuit level_shifter)
+set shifters {az fb cn cp win boost c0 c1 c2 c3 c4 c5}
+proc shifter_rows {names} {
+    global hvn hvp lvn lvp
+    foreach kind {lvn lvp hvn hvp} {
+        row_begin shifters_$kind $kind
+        foreach p $names {
+            set inb ls_${p}_inb; set setb ls_${p}_setb; set set ls_${p}_set
+            switch $kind {
+                lvn { set ::novia 1; fet $lvn 0.3 0.13 1 $inb $p vss ; set ::novia 0; row_gap 3.6 }
+                lvp { fet $lvp 0.5 0.5 1 $inb $p vddl ; row_gap 3.2 }
+                hvn {
+                    fet $hvn 2 0.45 1 $setb $p vss
+                    fet $hvn 2 0.45 1 $set $inb vss
+                    fet $hvn 1 0.45 1 ${p}_h $setb vss
+                    fet $hvn 1 0.45 1 ${p}_hb $set vss
+                }
+                hvp {
+                    fet $hvp 0.5 1 1 $setb $set vdd
+                    fet $hvp 0.5 1 1 $set $setb vdd
+                    fet $hvp 2 0.45 1 ${p}_h $setb vdd
+                    fet $hvp 2 0.45 1 ${p}_hb $set vdd
+                }
+            }
+        }
+        row_end
+    }
+}
