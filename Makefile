@@ -4,9 +4,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth column sim test unit signoff pending clean
+.PHONY: all rtl synth layout column sim test unit signoff pending clean
 
-all: rtl synth
+all: rtl synth layout
 
 # logic for d_cosim
 build/rtl/column_logic.vvp: rtl/column_logic.sv
@@ -20,6 +20,20 @@ build/synth/column_logic.spice: rtl/column_logic.sv flow/synth.tcl
 	yosys -q -l build/synth.log -c flow/synth.tcl
 
 synth: build/synth/column_logic.spice
+
+# the drawn core from its script, a few seconds
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+build/layout/cds_core.gds: layout/cds_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cds_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+layout: build/layout/cds_core.gds
+
+# picture of the drawn core
+doc/cds_core_layout.png: build/layout/cds_core.gds layout/cds_core_png.py
+	klayout -zz -r layout/cds_core_png.py -rd gds=build/layout/cds_core.gds -rd png=$@
 
 # main job: the whole column at typical
 column: all

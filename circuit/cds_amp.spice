@@ -5,12 +5,22 @@
 XOTA vcm sum vout nb pd pdb vdd vss ota_fc
 
 * sampling and feedback capacitors, top plate on the summing side
-XCSN csn col_n cap_cmim w=14.14u l=14.14u
-* 300 fF, gain 1 with Cf
-XCSP csp col_p cap_cmim w=14.14u l=14.14u
-* 300 fF, gain 1 with Cf
-XCF sum cfo cap_cmim w=14.14u l=14.14u
-* 300 fF feedback
+* each 300 fF as four 7.07 um units, drawn in one common-centroid array
+* Cs_n, gain 1 with Cf
+XCSN1 csn col_n cap_cmim w=7.07u l=7.07u
+XCSN2 csn col_n cap_cmim w=7.07u l=7.07u
+XCSN3 csn col_n cap_cmim w=7.07u l=7.07u
+XCSN4 csn col_n cap_cmim w=7.07u l=7.07u
+* Cs_p, gain 1 with Cf
+XCSP1 csp col_p cap_cmim w=7.07u l=7.07u
+XCSP2 csp col_p cap_cmim w=7.07u l=7.07u
+XCSP3 csp col_p cap_cmim w=7.07u l=7.07u
+XCSP4 csp col_p cap_cmim w=7.07u l=7.07u
+* Cf, feedback
+XCF1 sum cfo cap_cmim w=7.07u l=7.07u
+XCF2 sum cfo cap_cmim w=7.07u l=7.07u
+XCF3 sum cfo cap_cmim w=7.07u l=7.07u
+XCF4 sum cfo cap_cmim w=7.07u l=7.07u
 
 * auto-zero switch
 XMAZN vout az sum vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

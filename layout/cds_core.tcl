@@ -79,7 +79,7 @@ proc devcell {type args} {
     if {$type eq "cap_cmim"} {
         magic::gencell sg13g2::$type $inst {*}$args
     } else {
-        magic::gencell sg13g2::$type $inst {*}$args m 1 guard 0 topc 0 botc 1
+        magic::gencell sg13g2::$type $inst m 1 guard 0 topc 0 botc 1 {*}$args
     }
     set name ""
     foreach c [cellname list children cds_scratch] {
@@ -114,28 +114,42 @@ proc row_gap {dx} {
 set novia 0
 proc mos {type w l nf dnets gnets} {
     global row_cur dev_gap novia
-    if {$novia} {
-        set info [devcell $type w $w l $l nf $nf viasrc 0 viadrn 0]
-    } else {
-        set info [devcell $type w $w l $l nf $nf]
-    }
+    # narrow fingers get no vias from the generator: their own, staggered, above the device
+    set nv [expr {$novia || $w < 0.4}]
+    # narrow short HV fingers: the generator's gate contact sits too close to the diffusion
+    # contacts (M1.b), so the gate poly is taken further down and contacted here
+    set cg [expr {$w < 0.4 && $l < 1 && [string match *hv* $type]}]
+    set extra {}
+    if {$nv} { lappend extra viasrc 0 viadrn 0 }
+    if {$cg} { lappend extra botc 0 }
+    set info [devcell $type w $w l $l nf $nf {*}$extra]
     lassign [dict get $info bbox] bx1 by1 bx2 by2
     set x0 [expr {[dict get $row_cur x] - $bx1}]
     set diff {}; set gate {}
+    if {$cg} {
+        # no gate labels: gates lie between the diffusions
+        set ds [lsort -real -index 0 [lmap lab [dict get $info labels] { if {[string match G* [lindex $lab 0]]} continue; lrange $lab 1 2 }]]
+        set p [expr {[lindex $ds 1 0] - [lindex $ds 0 0]}]
+        for {set k 0} {$k < $nf} {incr k} { lappend gate [list [expr {[lindex $ds 0 0] + ($k + 0.5) * $p}] [expr {$by1 - 0.95}]] }
+    }
     foreach lab [dict get $info labels] {
         lassign $lab n lx ly
         if {[string match G* $n]} { lappend gate [list $lx $ly] } else { lappend diff [list $lx $ly] }
     }
     set diff [lsort -real -index 0 $diff]
     set gate [lsort -real -index 0 $gate]
+    # the generator leaves some end labels out: diffusions are evenly spaced
+    lassign [lindex $diff 0] dx0 dy0
+    set pitch [expr {[lindex $diff 1 0] - $dx0}]
+    set diff {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend diff [list [expr {$dx0 + $k * $pitch}] $dy0] }
     if {[llength $diff] != [llength $dnets] || [llength $gate] != [llength $gnets]} {
         error "mos $type w=$w l=$l nf=$nf: [llength $diff] diffusions and [llength $gate] gates, nets $dnets / $gnets"
     }
     set terms {}
     set k 0
     foreach d $diff n $dnets {
-        if {$novia} {
-            # drain and source vias staggered above the device, for fingers too close for two vias
+        if {$nv} {
             set yv [expr {$by2 + 0.35 + ($k % 2) * 0.55}]
             lappend terms [list up [expr {$x0 + [lindex $d 0]}] $yv $n m1 [lindex $d 1]]
             set by2x [expr {$yv + 0.3}]
@@ -144,12 +158,20 @@ proc mos {type w l nf dnets gnets} {
         }
         incr k
     }
-    foreach g $gate n $gnets { lappend terms [list down [expr {$x0 + [lindex $g 0]}] [lindex $g 1] $n] }
+    foreach g $gate n $gnets {
+        if {$cg} {
+            lappend terms [list down [expr {$x0 + [lindex $g 0]}] [lindex $g 1] $n pg [list $by1 $l]]
+            set by1x [expr {$by1 - 1.3}]
+        } else {
+            lappend terms [list down [expr {$x0 + [lindex $g 0]}] [lindex $g 1] $n]
+        }
+    }
     set item [dict create cell [dict get $info name] x0 $x0 bbox [dict get $info bbox] terms $terms]
     dict lappend row_cur items $item
     dict set row_cur x [expr {$x0 + $bx2 + $dev_gap}]
     set h [expr {max(abs($by1), abs($by2))}]
     if {[info exists by2x]} { set h [expr {max($h, $by2x)}] }
+    if {[info exists by1x]} { set h [expr {max($h, -$by1x)}] }
     if {$h > [dict get $row_cur height]} { dict set row_cur height $h }
 }
 
@@ -326,6 +348,7 @@ proc build {top ports} {
         set ca $y
         set y [expr {$y + [lindex $chheight [expr {2 * $i + 1}]]}]
         dict set row yc $yc
+        puts "row [dict get $row name] yc [snap $yc] x [snap [dict get $row xl]] to [snap [dict get $row xr]]"
         # track heights: the channel below counts down from the row, the one above up
         set tb [dict create]
         dict for {net kab} [lindex $chtracks [expr {2 * $i}]] {
@@ -352,10 +375,12 @@ proc build {top ports} {
                 set ybot [expr {$yc + $ybot}]
                 # bottom plate tab and stack
                 rect metal5 [expr {$xb - 0.5}] [expr {$yb - 0.5}] [expr {$xb + 0.5}] [expr {$ybot + 0.2}]
+                foreach v {metal2 metal3 metal4} { rect $v [expr {$xb - 0.32}] [expr {$yb - 0.32}] [expr {$xb + 0.32}] [expr {$yb + 0.32}] }
                 foreach v {via4 via3 via2} { rect $v [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}] }
                 # top plate strap, TopVia1 and stack
                 rect metal6 [expr {$xt - 0.82}] [expr {$yb - 0.8}] [expr {$xt + 0.82}] [expr {$ybot + 0.6 + 0.2}]
                 rect via5 [expr {$xt - 0.45}] [expr {$yb - 0.45}] [expr {$xt + 0.45}] [expr {$yb + 0.45}]
+                foreach v {metal2 metal3 metal4} { rect $v [expr {$xt - 0.32}] [expr {$yb - 0.32}] [expr {$xt + 0.32}] [expr {$yb + 0.32}] }
                 foreach v {via4 via3 via2} { rect $v [expr {$xt - 0.2}] [expr {$yb - 0.2}] [expr {$xt + 0.2}] [expr {$yb + 0.2}] }
             }
         }
@@ -386,7 +411,16 @@ proc build {top ports} {
                     rect metal1 [expr {$x - 0.1}] [expr {$yc + $yfrom}] [expr {$x + 0.1}] [expr {$ty + 0.2}]
                     rect metal1 [expr {$x - 0.16}] [expr {$ty - 0.21}] [expr {$x + 0.16}] [expr {$ty + 0.21}]
                 }
-                if {$flag eq "v1" || $flag eq "m1"} {
+                if {$flag eq "pg"} {
+                    lassign $yfrom pb l
+                    set pb [expr {$yc + $pb}]
+                    set yp [expr {$pb - 0.45}]
+                    set hl [expr {max($l / 2.0, 0.225)}]
+                    rect poly [expr {$x - $hl}] [expr {$pb + 0.02}] [expr {$x + $hl}] [expr {$yp - 0.225}]
+                    rect metal1 [expr {$x - 0.16}] [expr {$ty - 0.21}] [expr {$x + 0.16}] [expr {$yp + 0.2}]
+                    rect polycont [expr {$x - 0.15}] [expr {$yp - 0.15}] [expr {$x + 0.15}] [expr {$yp + 0.15}]
+                }
+                if {$flag eq "v1" || $flag eq "m1" || $flag eq "pg"} {
                     rect metal2 [expr {$x - 0.15}] [expr {$ty - 0.21}] [expr {$x + 0.15}] [expr {$ty + 0.21}]
                     rect via1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
                 }
@@ -448,7 +482,7 @@ proc shifter_rows {names} {
         foreach p $names {
             set inb ls_${p}_inb; set setb ls_${p}_setb; set set ls_${p}_set
             switch $kind {
-                lvn { set ::novia 1; fet $lvn 0.3 0.13 1 $inb $p vss ; set ::novia 0; row_gap 3.6 }
+                lvn { fet $lvn 0.3 0.13 1 $inb $p vss ; row_gap 3.6 }
                 lvp { fet $lvp 0.5 0.5 1 $inb $p vddl ; row_gap 3.2 }
                 hvn {
                     fet $hvn 2 0.45 1 $setb $p vss
@@ -466,4 +500,242 @@ proc shifter_rows {names} {
         }
         row_end
     }
+}
+
+# capacitor array (circuit cds_amp): Cs_n, Cs_p and Cf as four 7.07 um units each, common
+# centroid in the inner 4 x 3, a ring of dummy units with both plates on vss
+proc cap_rows {} {
+    set pattern {
+        {A B C B}
+        {C A A C}
+        {B C B A}
+    }
+    set plates {A {csn col_n} B {csp col_p} C {sum cfo} D {vss vss}}
+    set grid [list {D D D D D D}]
+    foreach r $pattern { lappend grid [concat D $r D] }
+    lappend grid {D D D D D D}
+    set i 0
+    foreach r $grid {
+        row_begin caps_$i cap
+        foreach c $r { cap {*}[dict get $plates $c] }
+        row_end
+        incr i
+    }
+}
+
+# amplifier switches (circuit cds_amp)
+proc switch_rows {} {
+    global hvn hvp
+    row_begin switches_n hvn
+    fet $hvn 1 0.45 1 vout az_h sum
+    fet $hvn 0.5 0.45 1 sum az_hb sum
+    fet $hvn 0.6 0.45 1 csn cn_h sum
+    fet $hvn 0.3 0.45 1 sum cn_hb sum
+    fet $hvn 0.6 0.45 1 csp cp_h sum
+    fet $hvn 0.3 0.45 1 sum cp_hb sum
+    fet $hvn 1 0.45 1 cfo az_h vref
+    fet $hvn 1 0.45 1 cfo fb_h vfb
+    row_end
+    row_begin switches_p hvp
+    fet $hvp 2 0.45 1 vout az_hb sum
+    fet $hvp 1 0.45 1 sum az_h sum
+    fet $hvp 1.2 0.45 1 csn cn_hb sum
+    fet $hvp 0.6 0.45 1 sum cn_h sum
+    fet $hvp 1.2 0.45 1 csp cp_hb sum
+    fet $hvp 0.6 0.45 1 sum cp_h sum
+    fet $hvp 2 0.45 1 cfo az_hb vref
+    fet $hvp 2 0.45 1 cfo fb_hb vfb
+    row_end
+}
+
+# folded-cascode OTA (circuit ota_fc)
+proc ota_rows {} {
+    global hvn hvp
+    row_begin ota_n hvn
+    fet $hvn 2 2 1 pbias nb vss
+    fet $hvn 4.5 2 4 fl nb vss
+    fet $hvn 4.5 2 4 fr nb vss
+    fet $hvn 5 1 2 pm vnc fl
+    fet $hvn 5 1 2 vout vnc fr
+    fet $hvn 1 12 1 vnc vnc vss
+    fet $hvn 1 2 1 vpc nb vss
+    fet $hvn 0.5 0.45 1 nb pd vss
+    fet $hvn 0.5 0.45 1 vnc pd vss
+    fet $hvn 0.5 0.45 1 vout pd vss
+    row_end
+    # input pair: 8 fingers each as ABBA ABBA ABBA ABBA, drains shared by like fingers,
+    # one shorted dummy finger at each end
+    row_begin ota_pair hvp
+    fet $hvp 5 0.5 1 vdd vdd vdd
+    set dn {}
+    set gn {}
+    for {set k 0} {$k <= 16} {incr k} {
+        if {$k % 2} { lappend dn tail } elseif {$k % 4 == 0} { lappend dn fl } else { lappend dn fr }
+    }
+    foreach f {A B B A A B B A A B B A A B B A} { lappend gn [expr {$f eq "A" ? "vcm" : "sum"}] }
+    mos $hvp 5 0.5 16 $dn $gn
+    fet $hvp 5 0.5 1 vdd vdd vdd
+    row_end
+    row_begin ota_p hvp
+    fet $hvp 4 2 1 pbias pbias vdd
+    fet $hvp 4 2 8 tail pbias vdd
+    fet $hvp 5 2 4 ml pm vdd
+    fet $hvp 5 2 4 mr pm vdd
+    fet $hvp 5 1 4 pm vpc ml
+    fet $hvp 5 1 4 vout vpc mr
+    fet $hvp 2 2 1 vnc pbias vdd
+    fet $hvp 1 4 1 vpc vpc vdd
+    fet $hvp 0.5 0.45 1 pbias pdb vdd
+    fet $hvp 0.5 0.45 1 vpc pdb vdd
+    fet $hvp 0.5 0.45 1 pm pdb vdd
+    row_end
+}
+
+# trim DAC (circuit trim_dac)
+# Unit array: 63 unit fingers (bits 0 to 5) and the 64 fingers of the pna diode bank in 8 x 16,
+# each finger paired with its mirror through the centre, and a ring of dummy fingers.
+proc bitrev {v n} {
+    set r 0
+    for {set i 0} {$i < $n} {incr i} { set r [expr {($r << 1) | (($v >> $i) & 1)}] }
+    return $r
+}
+# spread labels over pairs: each pair takes the label furthest behind its share
+proc spread {counts npairs} {
+    set seq {}
+    set given [dict create]
+    dict for {k n} $counts { dict set given $k 0 }
+    for {set p 0} {$p < $npairs} {incr p} {
+        set best ""; set bestd -1e9
+        dict for {k n} $counts {
+            set d [expr {double($n) * ($p + 1) / $npairs - [dict get $given $k]}]
+            if {$d > $bestd} { set bestd $d; set best $k }
+        }
+        dict incr given $best
+        lappend seq $best
+    }
+    return $seq
+}
+proc unit_grid {} {
+    set rows 8; set cols 16
+    for {set r 0} {$r < $rows} {incr r} { for {set c 0} {$c < $cols} {incr c} { set g($r,$c) "" } }
+    # bit 0 and one dummy on the pair nearest the centre
+    set g(3,7) 0
+    set g(4,8) X
+    set pairs {}
+    for {set r 0} {$r < $rows / 2} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            if {$r == 3 && $c == 7} continue
+            lappend pairs [list [expr {[bitrev $r 2] * 16 + [bitrev $c 4]}] $r $c]
+        }
+    }
+    set pairs [lsort -integer -index 0 $pairs]
+    set seq [spread {P 32 5 16 4 8 3 4 2 2 1 1} [llength $pairs]]
+    foreach p $pairs lab $seq {
+        lassign $p key r c
+        set g($r,$c) $lab
+        set g([expr {$rows - 1 - $r}],[expr {$cols - 1 - $c}]) $lab
+    }
+    set out {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set line {}
+        for {set c 0} {$c < $cols} {incr c} { lappend line $g($r,$c) }
+        lappend out $line
+    }
+    return $out
+}
+proc sink_grid {} {
+    set out {}
+    for {set r 0} {$r < 4} {incr r} {
+        set line {}
+        for {set c 0} {$c < 16} {incr c} { lappend line [expr {($r + $c) % 2 ? "S" : "N"}] }
+        lappend out $line
+    }
+    return $out
+}
+proc dac_rows {} {
+    global hvn hvp
+    # sink array: 32 fixed-sink fingers (S) and 32 nna diode fingers (N)
+    set grid [list [lrepeat 16 X]]
+    foreach r [sink_grid] { lappend grid $r }
+    lappend grid [lrepeat 16 X]
+    set i 0
+    foreach r $grid {
+        row_begin sink_$i hvn
+        foreach c [concat X $r X] {
+            switch $c {
+                S { fet $hvn 0.3 20 1 e nna vss }
+                N { fet $hvn 0.3 20 1 nna nna vss }
+                X { fet $hvn 0.3 20 1 vss vss vss }
+            }
+        }
+        row_end
+        incr i
+    }
+    # DAC switches, feeds and start-up replicas
+    row_begin dac_n hvn
+    foreach k {0 1} {
+        fet $hvn 0.44 2 1 pna nb fp${k}a
+        fet $hvn 0.44 2 1 fp${k}a nb fp${k}b
+        fet $hvn 0.44 2 1 fp${k}b nb vss
+    }
+    fet $hvn 4 2 1 rp nb rps
+    fet $hvn 1 0.45 1 rps boost_h vss
+    fet $hvn 0.5 0.45 1 nna boost_h rn
+    fet $hvn 0.5 0.45 1 nna pd vss
+    fet $hvn 0.3 0.45 1 sum win_h e
+    fet $hvn 0.3 0.45 1 vcm win_hb e
+    foreach k {0 1 2 3 4 5} {
+        fet $hvn 0.3 0.45 1 d$k c${k}_h e
+        fet $hvn 0.3 0.45 1 d$k c${k}_hb vcm
+    }
+    foreach k {0 1 2 3} { fet $hvn 0.3 2 15 rn rn vss }
+    row_end
+    row_begin dac_p hvp
+    fet $hvp 0.3 2.45 1 nna pb vdd
+    foreach k {0 1 2 3} { fet $hvp 0.3 2 15 rp rp vdd }
+    fet $hvp 8 2 1 rn pb rns
+    fet $hvp 2 0.45 1 rns boost_hb vdd
+    fet $hvp 0.5 0.45 1 pna boost_hb rp
+    fet $hvp 0.5 0.45 1 pna pdb vdd
+    row_end
+    # unit array
+    set grid [list [lrepeat 16 X]]
+    foreach r [unit_grid] { lappend grid $r }
+    lappend grid [lrepeat 16 X]
+    set i 0
+    foreach r $grid {
+        row_begin units_$i hvp
+        foreach c [concat X $r X] {
+            switch $c {
+                P { fet $hvp 0.3 20 1 pna pna vdd }
+                X { fet $hvp 0.3 20 1 vdd vdd vdd }
+                default { fet $hvp 0.3 20 1 d$c pna vdd }
+            }
+        }
+        row_end
+        incr i
+    }
+}
+
+# ---------------------------------------------------------------- the core
+
+if {![info exists env(LAYOUT_NO_MAIN)]} {
+    cap_rows
+    switch_rows
+    ota_rows
+    dac_rows
+    shifter_rows $shifters
+    cellname create cds_core
+    build cds_core {col_n col_p vcm vref vout vfb nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl vss}
+    load cds_core
+    select top cell
+    writeall force cds_core
+    gds write cds_core.gds
+    if {[info exists env(LAYOUT_DRC)]} {
+        drc catchup
+        foreach {reason boxes} [drc listall why] {
+            puts "DRC [llength $boxes] x $reason  e.g. [lindex $boxes 0]"
+        }
+    }
+    quit -noprompt
 }
