@@ -221,8 +221,13 @@ proc row_tap {kind} {
     }
 }
 
+# the summing node and the sampling capacitors' top plates (part of it in a transfer): their
+# spines and tracks run between vss spines and tracks, so that no stray capacitance to vout,
+# cfo or the column lines adds to Cf or Cs
+set shield_nets {sum csn csp}
+
 proc build {top ports} {
-    global rows ring_w ring_gap track_pitch track_w spine_pitch drop_w via_w
+    global rows ring_w ring_gap track_pitch track_w spine_pitch drop_w via_w shield_nets
     # ring terminals, row extents; rows end on the right at the same x
     set xmax 0.0
     foreach row $rows { set xmax [expr {max($xmax, [dict get $row x])}] }
@@ -285,19 +290,65 @@ proc build {top ports} {
         }
         incr i
     }
-    # spines
+    # spines: a net that reaches more than one channel, and every port, has a vertical Metal4
+    # spine. Spines that pass capacitor rows stand right of the rows, the summing node's between
+    # vdd and vss; the others stand near their drops, over the rows.
+    set capch {}
+    set i 0
+    foreach row $rows {
+        if {[dict get $row kind] eq "cap"} { lappend capch [expr {2 * $i}] [expr {2 * $i + 1}] }
+        incr i
+    }
     set spines [dict create]
     set xs [expr {$xmax + $ring_gap + $ring_w + 3.0}]
-    foreach net [concat $ports [lsort [dict keys $netchans]]] {
-        if {[dict exists $spines $net]} continue
+    set local {}
+    set shieldof [dict create]
+    # vss last, right of the shield spines, so that every shield track crosses them
+    set order [concat $shield_nets $ports [lsort [dict keys $netchans]]]
+    set order [concat [lsearch -all -inline -not -exact $order vss] vss]
+    foreach net $order {
+        if {[dict exists $spines $net] || [lsearch -index 0 $local $net] >= 0} continue
         if {![dict exists $netchans $net]} { error "port $net reaches no device" }
-        set cs [lsort -unique [dict get $netchans $net]]
+        set cs [lsort -integer -unique [dict get $netchans $net]]
+        set c1 [lindex $cs 0]; set c2 [lindex $cs end]
         if {[llength $cs] > 1 || [lsearch $ports $net] >= 0} {
-            dict set spines $net $xs
-            set xs [expr {$xs + $spine_pitch}]
+            set crosses 0
+            foreach c $capch { if {$c >= $c1 && $c <= $c2} { set crosses 1 } }
+            if {$crosses} {
+                dict set spines $net $xs
+                set xs [expr {$xs + $spine_pitch}]
+                if {[lsearch $shield_nets $net] >= 0} {
+                    dict set spines vss#$net $xs
+                    dict set shieldof vss#$net $net
+                    set xs [expr {$xs + $spine_pitch}]
+                }
+            } else {
+                set xsd {}
+                foreach c $cs { foreach d [lindex $chans $c] { if {[lindex $d 1] eq $net} { lappend xsd [lindex $d 0] } } }
+                set xsd [lsort -real $xsd]
+                lappend local [list $net $c1 $c2 [lindex $xsd [expr {[llength $xsd] / 2}]]]
+            }
         } elseif {[llength [dict get $netchans $net]] < 2} {
             error "net $net has a single terminal"
         }
+    }
+    # local spines, longest first, each at the free place nearest its drops
+    set placed {}
+    foreach sp [lsort -command {apply {{a b} {expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $local] {
+        lassign $sp net c1 c2 want
+        set want [expr {round($want / 0.45) * 0.45}]
+        for {set k 0} {$k < 4000} {incr k} {
+            set x [expr {$want + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.45}]
+            if {$x < 0 || $x > $xmax} continue
+            set ok 1
+            foreach p $placed {
+                lassign $p px pc1 pc2
+                if {$pc1 <= $c2 && $c1 <= $pc2 && abs($px - $x) < $spine_pitch - 0.001} { set ok 0; break }
+            }
+            if {$ok} break
+        }
+        lappend placed [list $x $c1 $c2]
+        dict set spines $net $x
     }
     # tracks in each channel
     set chtracks {}
@@ -314,10 +365,19 @@ proc build {top ports} {
             }
         }
         set ivs {}
+        set shielded {}
         dict for {net ab} $span {
             lassign $ab a b
-            if {[dict exists $spines $net]} { set b [dict get $spines $net] }
-            lappend ivs [list $a $b $net]
+            if {[dict exists $spines $net]} {
+                set sx [dict get $spines $net]
+                set a [expr {min($a, $sx)}]
+                set b [expr {max($b, $sx)}]
+            }
+            if {[lsearch $shield_nets $net] >= 0} {
+                lappend shielded [list $a $b $net]
+            } else {
+                lappend ivs [list $a $b $net]
+            }
         }
         set ivs [lsort -real -index 0 $ivs]
         set ends {}
@@ -328,6 +388,21 @@ proc build {top ports} {
             while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $a} { incr k }
             if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
             dict set tr $net [list $k $a $b]
+        }
+        # shielded nets get the outermost tracks, each between two vss tracks
+        if {[llength $shielded]} {
+            set vx [dict get $spines vss]
+            set a0 [expr {[tcl::mathfunc::min {*}[lmap iv $shielded {lindex $iv 0}]] - 0.6}]
+            set k [llength $ends]
+            dict set tr vss#shield$k [list $k $a0 $vx]
+            lappend ends $vx
+            foreach iv $shielded {
+                lassign $iv a b net
+                dict set tr $net [list [expr {$k + 1}] $a $b]
+                dict set tr vss#shield[expr {$k + 2}] [list [expr {$k + 2}] $a0 $vx]
+                lappend ends $b $vx
+                incr k 2
+            }
         }
         lappend chtracks $tr
         lappend chheight [expr {max(1.6, [llength $ends] * $track_pitch + 0.8)}]
@@ -433,14 +508,16 @@ proc build {top ports} {
         }
         # tracks
         foreach tr [list $tb $ta] {
-            dict for {net yab} $tr {
+            dict for {key yab} $tr {
+                set net [lindex [split $key #] 0]
                 lassign $yab ty a b
+                if {$b - $a < 0.3} { set b [expr {$a + 0.3}] }
                 rect metal3 [expr {$a - $via_w / 2.0 - 0.06}] [expr {$ty - $track_w / 2.0}] [expr {$b + $via_w / 2.0 + 0.06}] [expr {$ty + $track_w / 2.0}]
-                if {[dict exists $spines $net]} {
-                    set sx [dict get $spines $net]
+                dict for {skey sx} $spines {
+                    if {$skey ne $net && !([string match $net#* $skey] && $sx >= $a - 0.01 && $sx <= $b + 0.01)} continue
                     rect metal4 [expr {$sx - $via_w / 2.0}] [expr {$ty - $via_w / 2.0 - 0.06}] [expr {$sx + $via_w / 2.0}] [expr {$ty + $via_w / 2.0 + 0.06}]
                     rect via3 [expr {$sx - $via_w / 2.0}] [expr {$ty - $via_w / 2.0}] [expr {$sx + $via_w / 2.0}] [expr {$ty + $via_w / 2.0}]
-                    dict lappend spiney $net $ty
+                    dict lappend spiney $skey $ty
                 }
             }
         }
@@ -449,16 +526,20 @@ proc build {top ports} {
     # spines and port labels
     set ytop $y
     dict for {net sx} $spines {
-        set ys [lsort -real [dict get $spiney $net]]
+        set ys {}
+        if {[dict exists $spiney $net]} { set ys [dict get $spiney $net] }
+        if {[dict exists $shieldof $net]} { set ys [concat $ys [dict get $spiney [dict get $shieldof $net]]] }
+        set ys [lsort -real $ys]
         set y1 [lindex $ys 0]
         set y2 [lindex $ys end]
-        if {[lsearch $ports $net] >= 0} { set y2 [expr {$ytop + 1.0}] }
+        if {$y2 - $y1 < 0.3} { set y2 [expr {$y1 + 0.3}] }
         rect metal4 [expr {$sx - $track_w / 2.0}] [expr {$y1 - $via_w / 2.0 - 0.06}] [expr {$sx + $track_w / 2.0}] [expr {$y2 + $via_w / 2.0 + 0.06}]
     }
     set idx 1
     foreach net $ports {
         set sx [dict get $spines $net]
-        box [u [expr {$sx - $via_w / 2.0}]] [u [expr {$ytop + 0.6}]] [u [expr {$sx + $via_w / 2.0}]] [u [expr {$ytop + 1.0 + $via_w / 2.0}]]
+        set y2 [lindex [lsort -real [dict get $spiney $net]] end]
+        box [u [expr {$sx - $track_w / 2.0}]] [u [expr {$y2 - $track_w / 2.0}]] [u [expr {$sx + $track_w / 2.0}]] [u [expr {$y2 + $track_w / 2.0}]]
         label $net c metal4
         port make $idx
         incr idx
@@ -535,6 +616,9 @@ proc switch_rows {} {
     fet $hvn 0.3 0.45 1 sum cp_hb sum
     fet $hvn 1 0.45 1 cfo az_h vref
     fet $hvn 1 0.45 1 cfo fb_h vfb
+    # DAC window switches (circuit trim_dac), beside the summing node's other switches
+    fet $hvn 0.3 0.45 1 sum win_h e
+    fet $hvn 0.3 0.45 1 vcm win_hb e
     row_end
     row_begin switches_p hvp
     fet $hvp 2 0.45 1 vout az_hb sum
@@ -551,18 +635,6 @@ proc switch_rows {} {
 # folded-cascode OTA (circuit ota_fc)
 proc ota_rows {} {
     global hvn hvp
-    row_begin ota_n hvn
-    fet $hvn 2 2 1 pbias nb vss
-    fet $hvn 4.5 2 4 fl nb vss
-    fet $hvn 4.5 2 4 fr nb vss
-    fet $hvn 5 1 2 pm vnc fl
-    fet $hvn 5 1 2 vout vnc fr
-    fet $hvn 1 12 1 vnc vnc vss
-    fet $hvn 1 2 1 vpc nb vss
-    fet $hvn 0.5 0.45 1 nb pd vss
-    fet $hvn 0.5 0.45 1 vnc pd vss
-    fet $hvn 0.5 0.45 1 vout pd vss
-    row_end
     # input pair: 8 fingers each as ABBA ABBA ABBA ABBA, drains shared by like fingers,
     # one shorted dummy finger at each end
     row_begin ota_pair hvp
@@ -588,6 +660,18 @@ proc ota_rows {} {
     fet $hvp 0.5 0.45 1 pbias pdb vdd
     fet $hvp 0.5 0.45 1 vpc pdb vdd
     fet $hvp 0.5 0.45 1 pm pdb vdd
+    row_end
+    row_begin ota_n hvn
+    fet $hvn 2 2 1 pbias nb vss
+    fet $hvn 4.5 2 4 fl nb vss
+    fet $hvn 4.5 2 4 fr nb vss
+    fet $hvn 5 1 2 pm vnc fl
+    fet $hvn 5 1 2 vout vnc fr
+    fet $hvn 1 12 1 vnc vnc vss
+    fet $hvn 1 2 1 vpc nb vss
+    fet $hvn 0.5 0.45 1 nb pd vss
+    fet $hvn 0.5 0.45 1 vnc pd vss
+    fet $hvn 0.5 0.45 1 vout pd vss
     row_end
 }
 
@@ -682,8 +766,6 @@ proc dac_rows {} {
     fet $hvn 1 0.45 1 rps boost_h vss
     fet $hvn 0.5 0.45 1 nna boost_h rn
     fet $hvn 0.5 0.45 1 nna pd vss
-    fet $hvn 0.3 0.45 1 sum win_h e
-    fet $hvn 0.3 0.45 1 vcm win_hb e
     foreach k {0 1 2 3 4 5} {
         fet $hvn 0.3 0.45 1 d$k c${k}_h e
         fet $hvn 0.3 0.45 1 d$k c${k}_hb vcm
