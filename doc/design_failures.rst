@@ -102,3 +102,38 @@ The first power switch was an NMOS footer under the logic's ground. The kit cell
 NMOS bodies to their VSS rail, whose taps reach the common substrate at vss, so on silicon
 the footer would be shorted. The switch is now an sg13_hv NMOS header between vddl and the
 logic rail vddl_sw, and the logic ground stays on vss.
+
+Layout of the core: via landings and tap rings
+----------------------------------------------
+
+The first level shifter drawn by layout/cds_core.tcl had 590 errors in Magic's rules: the
+via landings on the channel tracks and spines had no metal beyond the via in either
+direction (M2.c1, M3.c1, V3.c1), the tap rings were drawn as contact only with no diffusion
+around it, and the n-well overlapped the HV n-tap by less than 0.62 um (NW.e1). Every via
+now lands on its own pad that reaches 0.06 um past it, the rings are diffusion and Metal1
+with the contact inside, and the n-well reaches 0.7 um past the ring.
+
+Layout of the core: narrow fingers
+----------------------------------
+
+The kit's generator draws no source and drain vias on fingers under 0.4 um wide, and on the
+0.3 um by 0.45 um HV switches its gate contact lies 0.17 um from the diffusion contacts' metal
+(M1.b, 0.18 um); the metal around those contacts is also under M1's minimum area. The
+0.13 um input NMOS of the level shifter had its two vias 0.51 um apart (V1.b). The first whole
+core had 2216 M1.d and 256 M1.b errors. The script now lands the vias of all narrow fingers
+itself, staggered above the finger, and takes the gate poly of the narrow HV switches 0.45 um
+further out to its own contact.
+
+Layout of the core: stray capacitance across Cf
+-----------------------------------------------
+
+In the first drawn core the tracks and spines of the summing node ran beside those of vout
+and cfo. The extraction held 22 fF from sum to cfo, in parallel with Cf, and the transfer gain
+fell from 0.9994 (schematic) to 0.922 (extracted), slow_hot, in a temporary copy of the
+settling bench that drives cds_core into 1 pF (23 December 2026). With the summing node
+alone shielded the gain was 0.972, since Cs_n's plate, which joins the summing node in a
+transfer, still had 16 fF to cfo. The window switches now sit in the summing node's switch
+row, spines that do not pass the capacitor array stand over the rows near their drops, and
+the summing node and both sampling plates run between Metal3 tracks and Metal4 spines on vss. The same run now gives 0.9920 at slow_hot and 0.9920 at slow_cold
+(schematic 0.9994 and 0.9995): 6.1 fF remain on the Cf side (sum to cfo, vout and vfb)
+against 3.7 fF on the Cs_n side (col_n to its plate), which accounts for the 0.8 %.
