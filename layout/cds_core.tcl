@@ -676,13 +676,8 @@ proc ota_rows {} {
 }
 
 # trim DAC (circuit trim_dac)
-# Unit array: 63 unit fingers (bits 0 to 5) and the 64 fingers of the pna diode bank in 8 x 16,
+# Unit array: 63 unit fingers (bits 0 to 5) and the 64 fingers of the pna diode bank in 16 x 8,
 # each finger paired with its mirror through the centre, and a ring of dummy fingers.
-proc bitrev {v n} {
-    set r 0
-    for {set i 0} {$i < $n} {incr i} { set r [expr {($r << 1) | (($v >> $i) & 1)}] }
-    return $r
-}
 # spread labels over pairs: each pair takes the label furthest behind its share
 proc spread {counts npairs} {
     set seq {}
@@ -700,22 +695,28 @@ proc spread {counts npairs} {
     return $seq
 }
 proc unit_grid {} {
-    set rows 8; set cols 16
+    set rows 16; set cols 8
     for {set r 0} {$r < $rows} {incr r} { for {set c 0} {$c < $cols} {incr c} { set g($r,$c) "" } }
     # bit 0 and one dummy on the pair nearest the centre
-    set g(3,7) 0
-    set g(4,8) X
+    set g(7,3) 0
+    set g(8,4) X
     set pairs {}
     for {set r 0} {$r < $rows / 2} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
-            if {$r == 3 && $c == 7} continue
-            lappend pairs [list [expr {[bitrev $r 2] * 16 + [bitrev $c 4]}] $r $c]
+            if {$r == 7 && $c == 3} continue
+            lappend pairs [list $r $c]
         }
     }
-    set pairs [lsort -integer -index 0 $pairs]
+    # pairs in a fixed pseudo-random order, so that no bit gathers in one region
+    set seed 12345
+    for {set i [expr {[llength $pairs] - 1}]} {$i > 0} {incr i -1} {
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        set j [expr {$seed % ($i + 1)}]
+        set t [lindex $pairs $i]; lset pairs $i [lindex $pairs $j]; lset pairs $j $t
+    }
     set seq [spread {P 32 5 16 4 8 3 4 2 2 1 1} [llength $pairs]]
     foreach p $pairs lab $seq {
-        lassign $p key r c
+        lassign $p r c
         set g($r,$c) $lab
         set g([expr {$rows - 1 - $r}],[expr {$cols - 1 - $c}]) $lab
     }
@@ -729,9 +730,9 @@ proc unit_grid {} {
 }
 proc sink_grid {} {
     set out {}
-    for {set r 0} {$r < 4} {incr r} {
+    for {set r 0} {$r < 8} {incr r} {
         set line {}
-        for {set c 0} {$c < 16} {incr c} { lappend line [expr {($r + $c) % 2 ? "S" : "N"}] }
+        for {set c 0} {$c < 8} {incr c} { lappend line [expr {($r + $c) % 2 ? "S" : "N"}] }
         lappend out $line
     }
     return $out
@@ -739,9 +740,9 @@ proc sink_grid {} {
 proc dac_rows {} {
     global hvn hvp
     # sink array: 32 fixed-sink fingers (S) and 32 nna diode fingers (N)
-    set grid [list [lrepeat 16 X]]
+    set grid [list [lrepeat 8 X]]
     foreach r [sink_grid] { lappend grid $r }
-    lappend grid [lrepeat 16 X]
+    lappend grid [lrepeat 8 X]
     set i 0
     foreach r $grid {
         row_begin sink_$i hvn
@@ -781,9 +782,11 @@ proc dac_rows {} {
     fet $hvp 0.5 0.45 1 pna pdb vdd
     row_end
     # unit array
-    set grid [list [lrepeat 16 X]]
-    foreach r [unit_grid] { lappend grid $r }
-    lappend grid [lrepeat 16 X]
+    set ug [unit_grid]
+    foreach r $ug { puts "units [join $r {}]" }
+    set grid [list [lrepeat 8 X]]
+    foreach r $ug { lappend grid $r }
+    lappend grid [lrepeat 8 X]
     set i 0
     foreach r $grid {
         row_begin units_$i hvp
