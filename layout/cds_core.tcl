@@ -8,8 +8,8 @@
 # Devices stand in rows, each row inside its own guard ring. Every terminal leaves its device
 # on Metal2: drains and sources upwards, gates downwards, into a channel beside the row. In
 # the channel each net has a Metal3 track; a net that reaches more than one channel, and every
-# port, also has a Metal4 spine right of the rows. Capacitors use Metal5 and TopMetal1 and
-# come down to Metal2 through via stacks.
+# port, also has a vertical Metal4 spine. Capacitors use Metal5 and TopMetal1 and come down to
+# Metal2 through via stacks. Ports are labelled on their spines.
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -17,14 +17,14 @@ cd $out
 
 # grid and pitches (um)
 set grid 0.005
-set drop_w 0.2     ;# Metal2 drop, as the device pads
-set via_w 0.3      ;# via landing
-set track_w 0.3
+set drop_width 0.2     ;# Metal2 drop, as the device pads
+set via_width 0.3      ;# via landing
+set track_width 0.3
 set track_pitch 0.8
 set spine_pitch 0.9
-set ring_w 0.5     ;# tap ring
+set ring_width 0.5     ;# tap ring
 set ring_gap 1.0   ;# device to ring
-set dev_gap 0.6    ;# between device cells
+set device_gap 0.6    ;# between device cells
 
 proc snap {v} {
     global grid
@@ -113,7 +113,7 @@ proc row_gap {dx} {
 # place a MOS cell at the row's running x. nets: diffusion nets in x order, gate nets in x order
 set novia 0
 proc mos {type w l nf dnets gnets} {
-    global row_cur dev_gap novia
+    global row_cur device_gap novia
     # narrow fingers get no vias from the generator: their own, staggered, above the device
     set nv [expr {$novia || $w < 0.4}]
     # narrow short HV fingers: the generator's gate contact sits too close to the diffusion
@@ -168,7 +168,7 @@ proc mos {type w l nf dnets gnets} {
     }
     set item [dict create cell [dict get $info name] x0 $x0 bbox [dict get $info bbox] terms $terms]
     dict lappend row_cur items $item
-    dict set row_cur x [expr {$x0 + $bx2 + $dev_gap}]
+    dict set row_cur x [expr {$x0 + $bx2 + $device_gap}]
     set h [expr {max(abs($by1), abs($by2))}]
     if {[info exists by2x]} { set h [expr {max($h, $by2x)}] }
     if {[info exists by1x]} { set h [expr {max($h, -$by1x)}] }
@@ -227,7 +227,7 @@ proc row_tap {kind} {
 set shield_nets {sum csn csp}
 
 proc build {top ports} {
-    global rows ring_w ring_gap track_pitch track_w spine_pitch drop_w via_w shield_nets
+    global rows ring_width ring_gap track_pitch track_width spine_pitch drop_width via_width shield_nets
     # ring terminals, row extents; rows end on the right at the same x
     set xmax 0.0
     foreach row $rows { set xmax [expr {max($xmax, [dict get $row x])}] }
@@ -254,15 +254,15 @@ proc build {top ports} {
         dict set row items $items
         lassign [row_tap [dict get $row kind]] tap tapnet well
         set h [dict get $row height]
-        set xl [expr {$off - $ring_gap - $ring_w}]
-        set xr [expr {$xmax + $ring_gap + $ring_w}]
+        set xl [expr {$off - $ring_gap - $ring_width}]
+        set xr [expr {$xmax + $ring_gap + $ring_width}]
         if {$tap ne ""} {
-            set ext [expr {$h + $ring_gap + $ring_w}]
-            set yt [expr {$h + $ring_gap + $ring_w / 2.0}]
+            set ext [expr {$h + $ring_gap + $ring_width}]
+            set yt [expr {$h + $ring_gap + $ring_width / 2.0}]
             set items [dict get $row items]
             lappend items [dict create cell {} terms [list \
-                [list up [expr {$xl + $ring_w / 2.0}] $yt $tapnet v1] \
-                [list up [expr {$xr - $ring_w / 2.0}] $yt $tapnet v1]]]
+                [list up [expr {$xl + $ring_width / 2.0}] $yt $tapnet v1] \
+                [list up [expr {$xr - $ring_width / 2.0}] $yt $tapnet v1]]]
             dict set row items $items
         } else {
             set ext $h
@@ -300,7 +300,7 @@ proc build {top ports} {
         incr i
     }
     set spines [dict create]
-    set xs [expr {$xmax + $ring_gap + $ring_w + 3.0}]
+    set xs [expr {$xmax + $ring_gap + $ring_width + 3.0}]
     set local {}
     set shieldof [dict create]
     # vss last, right of the shield spines, so that every shield track crosses them
@@ -465,10 +465,10 @@ proc build {top ports} {
             set xl [dict get $row xl]; set xr [dict get $row xr]
             set yl [expr {$yc - $ext}]; set yh [expr {$yc + $ext}]
             foreach lay [list $diff metal1 $tap] m {0 0 0.1} {
-                rect $lay [expr {$xl + $m}] [expr {$yl + $m}] [expr {$xr - $m}] [expr {$yl + $ring_w - $m}]
-                rect $lay [expr {$xl + $m}] [expr {$yh - $ring_w + $m}] [expr {$xr - $m}] [expr {$yh - $m}]
-                rect $lay [expr {$xl + $m}] [expr {$yl + $m}] [expr {$xl + $ring_w - $m}] [expr {$yh - $m}]
-                rect $lay [expr {$xr - $ring_w + $m}] [expr {$yl + $m}] [expr {$xr - $m}] [expr {$yh - $m}]
+                rect $lay [expr {$xl + $m}] [expr {$yl + $m}] [expr {$xr - $m}] [expr {$yl + $ring_width - $m}]
+                rect $lay [expr {$xl + $m}] [expr {$yh - $ring_width + $m}] [expr {$xr - $m}] [expr {$yh - $m}]
+                rect $lay [expr {$xl + $m}] [expr {$yl + $m}] [expr {$xl + $ring_width - $m}] [expr {$yh - $m}]
+                rect $lay [expr {$xr - $ring_width + $m}] [expr {$yl + $m}] [expr {$xr - $m}] [expr {$yh - $m}]
             }
             if {$well} { rect nwell [expr {$xl - 0.7}] [expr {$yl - 0.7}] [expr {$xr + 0.7}] [expr {$yh + 0.7}] }
         }
@@ -480,8 +480,8 @@ proc build {top ports} {
                 set tr [expr {$side eq "up" ? $ta : $tb}]
                 if {![dict exists $tr $net]} { error "no track for $net in row [dict get $row name]" }
                 set tky [lindex [dict get $tr $net] 0]
-                set hw [expr {$drop_w / 2.0}]
-                set hv [expr {$via_w / 2.0}]
+                set hw [expr {$drop_width / 2.0}]
+                set hv [expr {$via_width / 2.0}]
                 if {$flag eq "m1"} {
                     rect metal1 [expr {$x - 0.1}] [expr {$yc + $yfrom}] [expr {$x + 0.1}] [expr {$ty + 0.2}]
                     rect metal1 [expr {$x - 0.16}] [expr {$ty - 0.21}] [expr {$x + 0.16}] [expr {$ty + 0.21}]
@@ -512,11 +512,11 @@ proc build {top ports} {
                 set net [lindex [split $key #] 0]
                 lassign $yab ty a b
                 if {$b - $a < 0.3} { set b [expr {$a + 0.3}] }
-                rect metal3 [expr {$a - $via_w / 2.0 - 0.06}] [expr {$ty - $track_w / 2.0}] [expr {$b + $via_w / 2.0 + 0.06}] [expr {$ty + $track_w / 2.0}]
+                rect metal3 [expr {$a - $via_width / 2.0 - 0.06}] [expr {$ty - $track_width / 2.0}] [expr {$b + $via_width / 2.0 + 0.06}] [expr {$ty + $track_width / 2.0}]
                 dict for {skey sx} $spines {
                     if {$skey ne $net && !([string match $net#* $skey] && $sx >= $a - 0.01 && $sx <= $b + 0.01)} continue
-                    rect metal4 [expr {$sx - $via_w / 2.0}] [expr {$ty - $via_w / 2.0 - 0.06}] [expr {$sx + $via_w / 2.0}] [expr {$ty + $via_w / 2.0 + 0.06}]
-                    rect via3 [expr {$sx - $via_w / 2.0}] [expr {$ty - $via_w / 2.0}] [expr {$sx + $via_w / 2.0}] [expr {$ty + $via_w / 2.0}]
+                    rect metal4 [expr {$sx - $via_width / 2.0}] [expr {$ty - $via_width / 2.0 - 0.06}] [expr {$sx + $via_width / 2.0}] [expr {$ty + $via_width / 2.0 + 0.06}]
+                    rect via3 [expr {$sx - $via_width / 2.0}] [expr {$ty - $via_width / 2.0}] [expr {$sx + $via_width / 2.0}] [expr {$ty + $via_width / 2.0}]
                     dict lappend spiney $skey $ty
                 }
             }
@@ -533,13 +533,13 @@ proc build {top ports} {
         set y1 [lindex $ys 0]
         set y2 [lindex $ys end]
         if {$y2 - $y1 < 0.3} { set y2 [expr {$y1 + 0.3}] }
-        rect metal4 [expr {$sx - $track_w / 2.0}] [expr {$y1 - $via_w / 2.0 - 0.06}] [expr {$sx + $track_w / 2.0}] [expr {$y2 + $via_w / 2.0 + 0.06}]
+        rect metal4 [expr {$sx - $track_width / 2.0}] [expr {$y1 - $via_width / 2.0 - 0.06}] [expr {$sx + $track_width / 2.0}] [expr {$y2 + $via_width / 2.0 + 0.06}]
     }
     set idx 1
     foreach net $ports {
         set sx [dict get $spines $net]
         set y2 [lindex [lsort -real [dict get $spiney $net]] end]
-        box [u [expr {$sx - $track_w / 2.0}]] [u [expr {$y2 - $track_w / 2.0}]] [u [expr {$sx + $track_w / 2.0}]] [u [expr {$y2 + $track_w / 2.0}]]
+        box [u [expr {$sx - $track_width / 2.0}]] [u [expr {$y2 - $track_width / 2.0}]] [u [expr {$sx + $track_width / 2.0}]] [u [expr {$y2 + $track_width / 2.0}]]
         label $net c metal4
         port make $idx
         incr idx
