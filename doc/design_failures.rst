@@ -134,6 +134,20 @@ settling bench that drives cds_core into 1 pF (23 December 2026). With the summi
 alone shielded the gain was 0.972, since Cs_n's plate, which joins the summing node in a
 transfer, still had 16 fF to cfo. The window switches now sit in the summing node's switch
 row, spines that do not pass the capacitor array stand over the rows near their drops, and
-the summing node and both sampling plates run between Metal3 tracks and Metal4 spines on vss. The same run now gives 0.9920 at slow_hot and 0.9920 at slow_cold
-(schematic 0.9994 and 0.9995): 6.1 fF remain on the Cf side (sum to cfo, vout and vfb)
-against 3.7 fF on the Cs_n side (col_n to its plate), which accounts for the 0.8 %.
+the summing node and both sampling plates run between Metal3 tracks and Metal4 spines on vss. The same run now gives 0.9921 at slow_hot and at slow_cold (schematic
+0.9994 and 0.9995): 6.1 fF remain on the Cf side (sum to cfo, vout and vfb) against 3.7 fF on
+the Cs_n side (col_n to its plate), which accounts for the 0.8 %.
+
+Layout of the core: slow switch phases
+--------------------------------------
+
+The first drawn core had the level shifters at the far end of the DAC, so the phase lines
+carried 70 to 106 fF of wiring against the 20 fF that the shifters' drivers were sized for.
+The linearity bench on the extracted core (tt, a copy without the summing-node estimate,
+23 December 2026) gave offset_n_mv -19.2 and offset_p_mv -118.0, against +4.6 and -39.7 on
+the schematic, since the slower edges widen the skew between fb closing and cn opening
+(finding 12 of the design review). The shifter rows now sit next to the switch rows, with the
+phase shifters nearest the switches, and the phase lines carry 16 to 27 fF. The same run gives
+offset_n_mv -3.0 and offset_p_mv -93.7, inl_n_pct 0.106 and inl_p_pct 0.229 (schematic
+0.105 and 0.230); the p+ offset still follows that skew until the p+ phase breaks before it
+makes.

@@ -555,10 +555,12 @@ set lvn sg13_lv_nmos
 set lvp sg13_lv_pmos
 
 # level shifters, one column each (circuit level_shifter)
-set shifters {az fb cn cp win boost c0 c1 c2 c3 c4 c5}
+# the switch phases rightmost, nearest the switches
+set shifters {c5 c4 c3 c2 c1 c0 boost win cp cn fb az}
 proc shifter_rows {names} {
     global hvn hvp lvn lvp
-    foreach kind {lvn lvp hvn hvp} {
+    # output rows first, next to the switches they drive
+    foreach kind {hvp hvn lvp lvn} {
         row_begin shifters_$kind $kind
         foreach p $names {
             set inb ls_${p}_inb; set setb ls_${p}_setb; set set ls_${p}_set
@@ -807,9 +809,9 @@ proc dac_rows {} {
 if {![info exists env(LAYOUT_NO_MAIN)]} {
     cap_rows
     switch_rows
+    shifter_rows $shifters
     ota_rows
     dac_rows
-    shifter_rows $shifters
     cellname create cds_core
     build cds_core {col_n col_p vcm vref vout vfb nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl vss}
     load cds_core
