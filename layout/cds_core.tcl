@@ -1,0 +1,828 @@
+# cds_core layout: CDS amplifier, trim DAC and their level shifters on IHP SG13G2
+#
+# Run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cds_core.tcl
+# It writes build/layout/cds_core.gds (and the .mag cells beside it).
+#
+# Devices come from the kit's generators (magic::gencell sg13g2::...), one cell for each size.
+# Devices stand in rows, each row inside its own guard ring. Every terminal leaves its device
+# on Metal2: drains and sources upwards, gates downwards, into a channel beside the row. In
+# the channel each net has a Metal3 track; a net that reaches more than one channel, and every
+# port, also has a vertical Metal4 spine. Capacitors use Metal5 and TopMetal1 and come down to
+# Metal2 through via stacks. Ports are labelled on their spines.
+
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+cd $out
+
+# grid and pitches (um)
+set grid 0.005
+set drop_width 0.2     ;# Metal2 drop, as the device pads
+set via_width 0.3      ;# via landing
+set track_width 0.3
+set track_pitch 0.8
+set spine_pitch 0.9
+set ring_width 0.5     ;# tap ring
+set ring_gap 1.0   ;# device to ring
+set device_gap 0.6    ;# between device cells
+
+proc snap {v} {
+    global grid
+    return [expr {round($v / $grid) * $grid}]
+}
+proc u {v} { return "[snap $v]um" }
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
+    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# ---------------------------------------------------------------- device cells
+
+cellname rename (UNNAMED) cds_scratch
+load cds_scratch
+set cellinfo [dict create]
+
+# read a generated cell's bounding box and port labels from its .mag
+proc read_mag {name} {
+    set f [open $name.mag]
+    set text [read $f]
+    close $f
+    set scale 0.01
+    set layer ""
+    set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+    set labels {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {0.01 * $a / $b}] }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {$layer ne "checkpaint" && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set bx1 [expr {min($bx1, $x1 * $scale)}]; set by1 [expr {min($by1, $y1 * $scale)}]
+            set bx2 [expr {max($bx2, $x2 * $scale)}]; set by2 [expr {max($by2, $y2 * $scale)}]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> l x1 y1 x2 y2 n]} {
+            lappend labels [list $n [expr {($x1 + $x2) / 2.0 * $scale}] [expr {($y1 + $y2) / 2.0 * $scale}]]
+        }
+    }
+    return [list [list $bx1 $by1 $bx2 $by2] $labels]
+}
+
+# one generated cell for each device size
+proc devcell {type args} {
+    global cellinfo
+    set key "$type $args"
+    if {[dict exists $cellinfo $key]} { return [dict get $cellinfo $key] }
+    load cds_scratch
+    set before [cellname list children cds_scratch]
+    box 0 0 0 0
+    set inst gen[dict size $cellinfo]
+    if {$type eq "cap_cmim"} {
+        magic::gencell sg13g2::$type $inst {*}$args
+    } else {
+        magic::gencell sg13g2::$type $inst m 1 guard 0 topc 0 botc 1 {*}$args
+    }
+    set name ""
+    foreach c [cellname list children cds_scratch] {
+        if {[lsearch $before $c] < 0} { set name $c }
+    }
+    writeall force $name
+    lassign [read_mag $name] bbox labels
+    set info [dict create name $name bbox $bbox labels $labels]
+    dict set cellinfo $key $info
+    return $info
+}
+
+# ---------------------------------------------------------------- rows
+#
+# A row is a list of items; each item is a placed cell with terminals.
+# Terminal: {side x y net}; side "up" (drain, source, tap) or "down" (gate, capacitor).
+
+set rows {}
+set row_cur {}
+
+proc row_begin {name kind} {
+    global row_cur
+    set row_cur [dict create name $name kind $kind items {} x 0.0 height 0.0]
+}
+
+proc row_gap {dx} {
+    global row_cur
+    dict set row_cur x [expr {[dict get $row_cur x] + $dx}]
+}
+
+# place a MOS cell at the row's running x. nets: diffusion nets in x order, gate nets in x order
+set novia 0
+proc mos {type w l nf dnets gnets} {
+    global row_cur device_gap novia
+    # narrow fingers get no vias from the generator: their own, staggered, above the device
+    set nv [expr {$novia || $w < 0.4}]
+    # narrow short HV fingers: the generator's gate contact sits too close to the diffusion
+    # contacts (M1.b), so the gate poly is taken further down and contacted here
+    set cg [expr {$w < 0.4 && $l < 1 && [string match *hv* $type]}]
+    set extra {}
+    if {$nv} { lappend extra viasrc 0 viadrn 0 }
+    if {$cg} { lappend extra botc 0 }
+    set info [devcell $type w $w l $l nf $nf {*}$extra]
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    set x0 [expr {[dict get $row_cur x] - $bx1}]
+    set diff {}; set gate {}
+    if {$cg} {
+        # no gate labels: gates lie between the diffusions
+        set ds [lsort -real -index 0 [lmap lab [dict get $info labels] { if {[string match G* [lindex $lab 0]]} continue; lrange $lab 1 2 }]]
+        set p [expr {[lindex $ds 1 0] - [lindex $ds 0 0]}]
+        for {set k 0} {$k < $nf} {incr k} { lappend gate [list [expr {[lindex $ds 0 0] + ($k + 0.5) * $p}] [expr {$by1 - 0.95}]] }
+    }
+    foreach lab [dict get $info labels] {
+        lassign $lab n lx ly
+        if {[string match G* $n]} { lappend gate [list $lx $ly] } else { lappend diff [list $lx $ly] }
+    }
+    set diff [lsort -real -index 0 $diff]
+    set gate [lsort -real -index 0 $gate]
+    # the generator leaves some end labels out: diffusions are evenly spaced
+    lassign [lindex $diff 0] dx0 dy0
+    set pitch [expr {[lindex $diff 1 0] - $dx0}]
+    set diff {}
+    for {set k 0} {$k <= $nf} {incr k} { lappend diff [list [expr {$dx0 + $k * $pitch}] $dy0] }
+    if {[llength $diff] != [llength $dnets] || [llength $gate] != [llength $gnets]} {
+        error "mos $type w=$w l=$l nf=$nf: [llength $diff] diffusions and [llength $gate] gates, nets $dnets / $gnets"
+    }
+    set terms {}
+    set k 0
+    foreach d $diff n $dnets {
+        if {$nv} {
+            set yv [expr {$by2 + 0.35 + ($k % 2) * 0.55}]
+            lappend terms [list up [expr {$x0 + [lindex $d 0]}] $yv $n m1 [lindex $d 1]]
+            set by2x [expr {$yv + 0.3}]
+        } else {
+            lappend terms [list up [expr {$x0 + [lindex $d 0]}] [lindex $d 1] $n]
+        }
+        incr k
+    }
+    foreach g $gate n $gnets {
+        if {$cg} {
+            lappend terms [list down [expr {$x0 + [lindex $g 0]}] [lindex $g 1] $n pg [list $by1 $l]]
+            set by1x [expr {$by1 - 1.3}]
+        } else {
+            lappend terms [list down [expr {$x0 + [lindex $g 0]}] [lindex $g 1] $n]
+        }
+    }
+    set item [dict create cell [dict get $info name] x0 $x0 bbox [dict get $info bbox] terms $terms]
+    dict lappend row_cur items $item
+    dict set row_cur x [expr {$x0 + $bx2 + $device_gap}]
+    set h [expr {max(abs($by1), abs($by2))}]
+    if {[info exists by2x]} { set h [expr {max($h, $by2x)}] }
+    if {[info exists by1x]} { set h [expr {max($h, -$by1x)}] }
+    if {$h > [dict get $row_cur height]} { dict set row_cur height $h }
+}
+
+# one transistor of nf fingers, diffusions alternating drain and source
+proc fet {type w l nf d g s} {
+    set dn {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend dn [expr {$i % 2 ? $s : $d}] }
+    set gn [lrepeat $nf $g]
+    mos $type $w $l $nf $dn $gn
+}
+
+# a unit MIM capacitor; both plates come down through via stacks under the unit
+set cap_unit 7.07
+proc cap {top bottom} {
+    global row_cur cap_unit
+    set info [devcell cap_cmim w $cap_unit l $cap_unit]
+    lassign [dict get $info bbox] bx1 by1 bx2 by2
+    set x0 [expr {[dict get $row_cur x] - $bx1}]
+    # top plate strap on TopMetal1 down to a Metal5 island, bottom plate tab on Metal5
+    set yb [expr {$by1 - 3.2}]
+    set xt [expr {$x0 - 1.6}]
+    set xb [expr {$x0 + 2.2}]
+    set item [dict create cell [dict get $info name] x0 $x0 bbox [dict get $info bbox] \
+        terms [list [list down $xt $yb $top] [list down $xb $yb $bottom]] \
+        cap [list $xt $xb $yb $by1]]
+    dict lappend row_cur items $item
+    dict set row_cur x [expr {$x0 + $bx2 + 1.4}]
+    set h [expr {max(abs($by1) + 3.6, abs($by2))}]
+    if {$h > [dict get $row_cur height]} { dict set row_cur height $h }
+}
+
+proc row_end {} {
+    global rows row_cur
+    lappend rows $row_cur
+}
+
+# ---------------------------------------------------------------- floorplan and wiring
+
+# row kinds: tap layer, tap net, n-well
+proc row_tap {kind} {
+    switch $kind {
+        hvn { return {hvpsc vss 0 hvpsd} }
+        hvp { return {hvnsc vdd 1 hvnsd} }
+        lvn { return {psc vss 0 psd} }
+        lvp { return {nsc vddl 1 nsd} }
+        cap { return {{} {} 0 {}} }
+    }
+}
+
+# the summing node and the sampling capacitors' top plates (part of it in a transfer): their
+# spines and tracks run between vss spines and tracks, so that no stray capacitance to vout,
+# cfo or the column lines adds to Cf or Cs
+set shield_nets {sum csn csp}
+
+proc build {top ports} {
+    global rows ring_width ring_gap track_pitch track_width spine_pitch drop_width via_width shield_nets
+    # ring terminals, row extents; rows end on the right at the same x
+    set xmax 0.0
+    foreach row $rows { set xmax [expr {max($xmax, [dict get $row x])}] }
+    set newrows {}
+    foreach row $rows {
+        set off [expr {$xmax - [dict get $row x]}]
+        set items {}
+        foreach item [dict get $row items] {
+            dict set item x0 [expr {[dict get $item x0] + $off}]
+            set terms {}
+            foreach t [dict get $item terms] {
+                lset t 1 [expr {[lindex $t 1] + $off}]
+                lappend terms $t
+            }
+            dict set item terms $terms
+            if {[dict exists $item cap]} {
+                set cp [dict get $item cap]
+                lset cp 0 [expr {[lindex $cp 0] + $off}]
+                lset cp 1 [expr {[lindex $cp 1] + $off}]
+                dict set item cap $cp
+            }
+            lappend items $item
+        }
+        dict set row items $items
+        lassign [row_tap [dict get $row kind]] tap tapnet well
+        set h [dict get $row height]
+        set xl [expr {$off - $ring_gap - $ring_width}]
+        set xr [expr {$xmax + $ring_gap + $ring_width}]
+        if {$tap ne ""} {
+            set ext [expr {$h + $ring_gap + $ring_width}]
+            set yt [expr {$h + $ring_gap + $ring_width / 2.0}]
+            set items [dict get $row items]
+            lappend items [dict create cell {} terms [list \
+                [list up [expr {$xl + $ring_width / 2.0}] $yt $tapnet v1] \
+                [list up [expr {$xr - $ring_width / 2.0}] $yt $tapnet v1]]]
+            dict set row items $items
+        } else {
+            set ext $h
+        }
+        dict set row ext $ext
+        dict set row xl $xl
+        dict set row xr $xr
+        lappend newrows $row
+    }
+    set rows $newrows
+
+    # drops into channels: channel 2i below row i, 2i+1 above it
+    set nch [expr {2 * [llength $rows]}]
+    set chans [lrepeat $nch {}]
+    set netchans [dict create]
+    set i 0
+    foreach row $rows {
+        foreach item [dict get $row items] {
+            foreach t [dict get $item terms] {
+                lassign $t side x y net
+                set c [expr {$side eq "up" ? 2 * $i + 1 : 2 * $i}]
+                lset chans $c [concat [lindex $chans $c] [list [list $x $net]]]
+                dict lappend netchans $net $c
+            }
+        }
+        incr i
+    }
+    # spines: a net that reaches more than one channel, and every port, has a vertical Metal4
+    # spine. Spines that pass capacitor rows stand right of the rows, the summing node's between
+    # vdd and vss; the others stand near their drops, over the rows.
+    set capch {}
+    set i 0
+    foreach row $rows {
+        if {[dict get $row kind] eq "cap"} { lappend capch [expr {2 * $i}] [expr {2 * $i + 1}] }
+        incr i
+    }
+    set spines [dict create]
+    set xs [expr {$xmax + $ring_gap + $ring_width + 3.0}]
+    set local {}
+    set shieldof [dict create]
+    # vss last, right of the shield spines, so that every shield track crosses them
+    set order [concat $shield_nets $ports [lsort [dict keys $netchans]]]
+    set order [concat [lsearch -all -inline -not -exact $order vss] vss]
+    foreach net $order {
+        if {[dict exists $spines $net] || [lsearch -index 0 $local $net] >= 0} continue
+        if {![dict exists $netchans $net]} { error "port $net reaches no device" }
+        set cs [lsort -integer -unique [dict get $netchans $net]]
+        set c1 [lindex $cs 0]; set c2 [lindex $cs end]
+        if {[llength $cs] > 1 || [lsearch $ports $net] >= 0} {
+            set crosses 0
+            foreach c $capch { if {$c >= $c1 && $c <= $c2} { set crosses 1 } }
+            if {$crosses} {
+                dict set spines $net $xs
+                set xs [expr {$xs + $spine_pitch}]
+                if {[lsearch $shield_nets $net] >= 0} {
+                    dict set spines vss#$net $xs
+                    dict set shieldof vss#$net $net
+                    set xs [expr {$xs + $spine_pitch}]
+                }
+            } else {
+                set xsd {}
+                foreach c $cs { foreach d [lindex $chans $c] { if {[lindex $d 1] eq $net} { lappend xsd [lindex $d 0] } } }
+                set xsd [lsort -real $xsd]
+                lappend local [list $net $c1 $c2 [lindex $xsd [expr {[llength $xsd] / 2}]]]
+            }
+        } elseif {[llength [dict get $netchans $net]] < 2} {
+            error "net $net has a single terminal"
+        }
+    }
+    # local spines, longest first, each at the free place nearest its drops
+    set placed {}
+    foreach sp [lsort -command {apply {{a b} {expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $local] {
+        lassign $sp net c1 c2 want
+        set want [expr {round($want / 0.45) * 0.45}]
+        for {set k 0} {$k < 4000} {incr k} {
+            set x [expr {$want + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.45}]
+            if {$x < 0 || $x > $xmax} continue
+            set ok 1
+            foreach p $placed {
+                lassign $p px pc1 pc2
+                if {$pc1 <= $c2 && $c1 <= $pc2 && abs($px - $x) < $spine_pitch - 0.001} { set ok 0; break }
+            }
+            if {$ok} break
+        }
+        lappend placed [list $x $c1 $c2]
+        dict set spines $net $x
+    }
+    # tracks in each channel
+    set chtracks {}
+    set chheight {}
+    for {set c 0} {$c < $nch} {incr c} {
+        set span [dict create]
+        foreach d [lindex $chans $c] {
+            lassign $d x net
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] a b
+                dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+            } else {
+                dict set span $net [list $x $x]
+            }
+        }
+        set ivs {}
+        set shielded {}
+        dict for {net ab} $span {
+            lassign $ab a b
+            if {[dict exists $spines $net]} {
+                set sx [dict get $spines $net]
+                set a [expr {min($a, $sx)}]
+                set b [expr {max($b, $sx)}]
+            }
+            if {[lsearch $shield_nets $net] >= 0} {
+                lappend shielded [list $a $b $net]
+            } else {
+                lappend ivs [list $a $b $net]
+            }
+        }
+        set ivs [lsort -real -index 0 $ivs]
+        set ends {}
+        set tr [dict create]
+        foreach iv $ivs {
+            lassign $iv a b net
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $a} { incr k }
+            if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+            dict set tr $net [list $k $a $b]
+        }
+        # shielded nets get the outermost tracks, each between two vss tracks
+        if {[llength $shielded]} {
+            set vx [dict get $spines vss]
+            set a0 [expr {[tcl::mathfunc::min {*}[lmap iv $shielded {lindex $iv 0}]] - 0.6}]
+            set k [llength $ends]
+            dict set tr vss#shield$k [list $k $a0 $vx]
+            lappend ends $vx
+            foreach iv $shielded {
+                lassign $iv a b net
+                dict set tr $net [list [expr {$k + 1}] $a $b]
+                dict set tr vss#shield[expr {$k + 2}] [list [expr {$k + 2}] $a0 $vx]
+                lappend ends $b $vx
+                incr k 2
+            }
+        }
+        lappend chtracks $tr
+        lappend chheight [expr {max(1.6, [llength $ends] * $track_pitch + 0.8)}]
+    }
+
+    # vertical stack, rows aligned on the right towards the spines
+    load $top
+    set spiney [dict create]
+    set y 0.0
+    set i 0
+    set trackys {}
+    foreach row $rows {
+        set ext [dict get $row ext]
+        set cb $y
+        set y [expr {$y + [lindex $chheight [expr {2 * $i}]]}]
+        set yc [expr {$y + $ext}]
+        set y [expr {$yc + $ext}]
+        set ca $y
+        set y [expr {$y + [lindex $chheight [expr {2 * $i + 1}]]}]
+        dict set row yc $yc
+        puts "row [dict get $row name] yc [snap $yc] x [snap [dict get $row xl]] to [snap [dict get $row xr]]"
+        # track heights: the channel below counts down from the row, the one above up
+        set tb [dict create]
+        dict for {net kab} [lindex $chtracks [expr {2 * $i}]] {
+            lassign $kab k a b
+            dict set tb $net [list [expr {$yc - $ext - 0.4 - ($k + 0.5) * $track_pitch}] $a $b]
+        }
+        set ta [dict create]
+        dict for {net kab} [lindex $chtracks [expr {2 * $i + 1}]] {
+            lassign $kab k a b
+            dict set ta $net [list [expr {$yc + $ext + 0.4 + ($k + 0.5) * $track_pitch}] $a $b]
+        }
+        lappend trackys $tb $ta
+
+        # devices
+        foreach item [dict get $row items] {
+            if {[dict get $item cell] eq ""} continue
+            lassign [dict get $item bbox] bx1 by1 bx2 by2
+            set x0 [dict get $item x0]
+            box [u [expr {$x0 + $bx1}]] [u [expr {$yc + $by1}]] [u [expr {$x0 + $bx1}]] [u [expr {$yc + $by1}]]
+            getcell [dict get $item cell]
+            if {[dict exists $item cap]} {
+                lassign [dict get $item cap] xt xb yb ybot
+                set yb [expr {$yc + $yb}]
+                set ybot [expr {$yc + $ybot}]
+                # bottom plate tab and stack
+                rect metal5 [expr {$xb - 0.5}] [expr {$yb - 0.5}] [expr {$xb + 0.5}] [expr {$ybot + 0.2}]
+                foreach v {metal2 metal3 metal4} { rect $v [expr {$xb - 0.32}] [expr {$yb - 0.32}] [expr {$xb + 0.32}] [expr {$yb + 0.32}] }
+                foreach v {via4 via3 via2} { rect $v [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}] }
+                # top plate strap, TopVia1 and stack
+                rect metal6 [expr {$xt - 0.82}] [expr {$yb - 0.8}] [expr {$xt + 0.82}] [expr {$ybot + 0.6 + 0.2}]
+                rect via5 [expr {$xt - 0.45}] [expr {$yb - 0.45}] [expr {$xt + 0.45}] [expr {$yb + 0.45}]
+                foreach v {metal2 metal3 metal4} { rect $v [expr {$xt - 0.32}] [expr {$yb - 0.32}] [expr {$xt + 0.32}] [expr {$yb + 0.32}] }
+                foreach v {via4 via3 via2} { rect $v [expr {$xt - 0.2}] [expr {$yb - 0.2}] [expr {$xt + 0.2}] [expr {$yb + 0.2}] }
+            }
+        }
+        # ring and well
+        lassign [row_tap [dict get $row kind]] tap tapnet well diff
+        if {$tap ne ""} {
+            set xl [dict get $row xl]; set xr [dict get $row xr]
+            set yl [expr {$yc - $ext}]; set yh [expr {$yc + $ext}]
+            foreach lay [list $diff metal1 $tap] m {0 0 0.1} {
+                rect $lay [expr {$xl + $m}] [expr {$yl + $m}] [expr {$xr - $m}] [expr {$yl + $ring_width - $m}]
+                rect $lay [expr {$xl + $m}] [expr {$yh - $ring_width + $m}] [expr {$xr - $m}] [expr {$yh - $m}]
+                rect $lay [expr {$xl + $m}] [expr {$yl + $m}] [expr {$xl + $ring_width - $m}] [expr {$yh - $m}]
+                rect $lay [expr {$xr - $ring_width + $m}] [expr {$yl + $m}] [expr {$xr - $m}] [expr {$yh - $m}]
+            }
+            if {$well} { rect nwell [expr {$xl - 0.7}] [expr {$yl - 0.7}] [expr {$xr + 0.7}] [expr {$yh + 0.7}] }
+        }
+        # drops
+        foreach item [dict get $row items] {
+            foreach t [dict get $item terms] {
+                lassign $t side x ty net flag yfrom
+                set ty [expr {$yc + $ty}]
+                set tr [expr {$side eq "up" ? $ta : $tb}]
+                if {![dict exists $tr $net]} { error "no track for $net in row [dict get $row name]" }
+                set tky [lindex [dict get $tr $net] 0]
+                set hw [expr {$drop_width / 2.0}]
+                set hv [expr {$via_width / 2.0}]
+                if {$flag eq "m1"} {
+                    rect metal1 [expr {$x - 0.1}] [expr {$yc + $yfrom}] [expr {$x + 0.1}] [expr {$ty + 0.2}]
+                    rect metal1 [expr {$x - 0.16}] [expr {$ty - 0.21}] [expr {$x + 0.16}] [expr {$ty + 0.21}]
+                }
+                if {$flag eq "pg"} {
+                    lassign $yfrom pb l
+                    set pb [expr {$yc + $pb}]
+                    set yp [expr {$pb - 0.45}]
+                    set hl [expr {max($l / 2.0, 0.225)}]
+                    rect poly [expr {$x - $hl}] [expr {$pb + 0.02}] [expr {$x + $hl}] [expr {$yp - 0.225}]
+                    rect metal1 [expr {$x - 0.16}] [expr {$ty - 0.21}] [expr {$x + 0.16}] [expr {$yp + 0.2}]
+                    rect polycont [expr {$x - 0.15}] [expr {$yp - 0.15}] [expr {$x + 0.15}] [expr {$yp + 0.15}]
+                }
+                if {$flag eq "v1" || $flag eq "m1" || $flag eq "pg"} {
+                    rect metal2 [expr {$x - 0.15}] [expr {$ty - 0.21}] [expr {$x + 0.15}] [expr {$ty + 0.21}]
+                    rect via1 [expr {$x - 0.15}] [expr {$ty - 0.15}] [expr {$x + 0.15}] [expr {$ty + 0.15}]
+                }
+                set tend [expr {$tky > $ty ? $tky + $hv + 0.06 : $tky - $hv - 0.06}]
+                rect metal2 [expr {$x - $hw}] $ty [expr {$x + $hw}] $tend
+                rect metal2 [expr {$x - $hv}] [expr {$tky - $hv - 0.06}] [expr {$x + $hv}] [expr {$tky + $hv + 0.06}]
+                rect metal3 [expr {$x - $hv - 0.06}] [expr {$tky - $hv}] [expr {$x + $hv + 0.06}] [expr {$tky + $hv}]
+                rect via2 [expr {$x - $hv}] [expr {$tky - $hv}] [expr {$x + $hv}] [expr {$tky + $hv}]
+            }
+        }
+        # tracks
+        foreach tr [list $tb $ta] {
+            dict for {key yab} $tr {
+                set net [lindex [split $key #] 0]
+                lassign $yab ty a b
+                if {$b - $a < 0.3} { set b [expr {$a + 0.3}] }
+                rect metal3 [expr {$a - $via_width / 2.0 - 0.06}] [expr {$ty - $track_width / 2.0}] [expr {$b + $via_width / 2.0 + 0.06}] [expr {$ty + $track_width / 2.0}]
+                dict for {skey sx} $spines {
+                    if {$skey ne $net && !([string match $net#* $skey] && $sx >= $a - 0.01 && $sx <= $b + 0.01)} continue
+                    rect metal4 [expr {$sx - $via_width / 2.0}] [expr {$ty - $via_width / 2.0 - 0.06}] [expr {$sx + $via_width / 2.0}] [expr {$ty + $via_width / 2.0 + 0.06}]
+                    rect via3 [expr {$sx - $via_width / 2.0}] [expr {$ty - $via_width / 2.0}] [expr {$sx + $via_width / 2.0}] [expr {$ty + $via_width / 2.0}]
+                    dict lappend spiney $skey $ty
+                }
+            }
+        }
+        incr i
+    }
+    # spines and port labels
+    set ytop $y
+    dict for {net sx} $spines {
+        set ys {}
+        if {[dict exists $spiney $net]} { set ys [dict get $spiney $net] }
+        if {[dict exists $shieldof $net]} { set ys [concat $ys [dict get $spiney [dict get $shieldof $net]]] }
+        set ys [lsort -real $ys]
+        set y1 [lindex $ys 0]
+        set y2 [lindex $ys end]
+        if {$y2 - $y1 < 0.3} { set y2 [expr {$y1 + 0.3}] }
+        rect metal4 [expr {$sx - $track_width / 2.0}] [expr {$y1 - $via_width / 2.0 - 0.06}] [expr {$sx + $track_width / 2.0}] [expr {$y2 + $via_width / 2.0 + 0.06}]
+    }
+    set idx 1
+    foreach net $ports {
+        set sx [dict get $spines $net]
+        set y2 [lindex [lsort -real [dict get $spiney $net]] end]
+        box [u [expr {$sx - $track_width / 2.0}]] [u [expr {$y2 - $track_width / 2.0}]] [u [expr {$sx + $track_width / 2.0}]] [u [expr {$y2 + $track_width / 2.0}]]
+        label $net c metal4
+        port make $idx
+        incr idx
+    }
+    return $ytop
+}
+
+# ---------------------------------------------------------------- the circuit
+
+set hvn sg13_hv_nmos
+set hvp sg13_hv_pmos
+set lvn sg13_lv_nmos
+set lvp sg13_lv_pmos
+
+# level shifters, one column each (circuit level_shifter)
+# the switch phases rightmost, nearest the switches
+set shifters {c5 c4 c3 c2 c1 c0 boost win cp cn fb az}
+proc shifter_rows {names} {
+    global hvn hvp lvn lvp
+    # output rows first, next to the switches they drive
+    foreach kind {hvp hvn lvp lvn} {
+        row_begin shifters_$kind $kind
+        foreach p $names {
+            set inb ls_${p}_inb; set setb ls_${p}_setb; set set ls_${p}_set
+            switch $kind {
+                lvn { fet $lvn 0.3 0.13 1 $inb $p vss ; row_gap 3.6 }
+                lvp { fet $lvp 0.5 0.5 1 $inb $p vddl ; row_gap 3.2 }
+                hvn {
+                    fet $hvn 2 0.45 1 $setb $p vss
+                    fet $hvn 2 0.45 1 $set $inb vss
+                    fet $hvn 1 0.45 1 ${p}_h $setb vss
+                    fet $hvn 1 0.45 1 ${p}_hb $set vss
+                }
+                hvp {
+                    fet $hvp 0.5 1 1 $setb $set vdd
+                    fet $hvp 0.5 1 1 $set $setb vdd
+                    fet $hvp 2 0.45 1 ${p}_h $setb vdd
+                    fet $hvp 2 0.45 1 ${p}_hb $set vdd
+                }
+            }
+        }
+        row_end
+    }
+}
+
+# capacitor array (circuit cds_amp): Cs_n, Cs_p and Cf as four 7.07 um units each, common
+# centroid in the inner 4 x 3, a ring of dummy units with both plates on vss
+proc cap_rows {} {
+    set pattern {
+        {A B C B}
+        {C A A C}
+        {B C B A}
+    }
+    set plates {A {csn col_n} B {csp col_p} C {sum cfo} D {vss vss}}
+    set grid [list {D D D D D D}]
+    foreach r $pattern { lappend grid [concat D $r D] }
+    lappend grid {D D D D D D}
+    set i 0
+    foreach r $grid {
+        row_begin caps_$i cap
+        foreach c $r { cap {*}[dict get $plates $c] }
+        row_end
+        incr i
+    }
+}
+
+# amplifier switches (circuit cds_amp)
+proc switch_rows {} {
+    global hvn hvp
+    row_begin switches_n hvn
+    fet $hvn 1 0.45 1 vout az_h sum
+    fet $hvn 0.5 0.45 1 sum az_hb sum
+    fet $hvn 0.6 0.45 1 csn cn_h sum
+    fet $hvn 0.3 0.45 1 sum cn_hb sum
+    fet $hvn 0.6 0.45 1 csp cp_h sum
+    fet $hvn 0.3 0.45 1 sum cp_hb sum
+    fet $hvn 1 0.45 1 cfo az_h vref
+    fet $hvn 1 0.45 1 cfo fb_h vfb
+    # DAC window switches (circuit trim_dac), beside the summing node's other switches
+    fet $hvn 0.3 0.45 1 sum win_h e
+    fet $hvn 0.3 0.45 1 vcm win_hb e
+    row_end
+    row_begin switches_p hvp
+    fet $hvp 2 0.45 1 vout az_hb sum
+    fet $hvp 1 0.45 1 sum az_h sum
+    fet $hvp 1.2 0.45 1 csn cn_hb sum
+    fet $hvp 0.6 0.45 1 sum cn_h sum
+    fet $hvp 1.2 0.45 1 csp cp_hb sum
+    fet $hvp 0.6 0.45 1 sum cp_h sum
+    fet $hvp 2 0.45 1 cfo az_hb vref
+    fet $hvp 2 0.45 1 cfo fb_hb vfb
+    row_end
+}
+
+# folded-cascode OTA (circuit ota_fc)
+proc ota_rows {} {
+    global hvn hvp
+    # input pair: 8 fingers each as ABBA ABBA ABBA ABBA, drains shared by like fingers,
+    # one shorted dummy finger at each end
+    row_begin ota_pair hvp
+    fet $hvp 5 0.5 1 vdd vdd vdd
+    set dn {}
+    set gn {}
+    for {set k 0} {$k <= 16} {incr k} {
+        if {$k % 2} { lappend dn tail } elseif {$k % 4 == 0} { lappend dn fl } else { lappend dn fr }
+    }
+    foreach f {A B B A A B B A A B B A A B B A} { lappend gn [expr {$f eq "A" ? "vcm" : "sum"}] }
+    mos $hvp 5 0.5 16 $dn $gn
+    fet $hvp 5 0.5 1 vdd vdd vdd
+    row_end
+    row_begin ota_p hvp
+    fet $hvp 4 2 1 pbias pbias vdd
+    fet $hvp 4 2 8 tail pbias vdd
+    fet $hvp 5 2 4 ml pm vdd
+    fet $hvp 5 2 4 mr pm vdd
+    fet $hvp 5 1 4 pm vpc ml
+    fet $hvp 5 1 4 vout vpc mr
+    fet $hvp 2 2 1 vnc pbias vdd
+    fet $hvp 1 4 1 vpc vpc vdd
+    fet $hvp 0.5 0.45 1 pbias pdb vdd
+    fet $hvp 0.5 0.45 1 vpc pdb vdd
+    fet $hvp 0.5 0.45 1 pm pdb vdd
+    row_end
+    row_begin ota_n hvn
+    fet $hvn 2 2 1 pbias nb vss
+    fet $hvn 4.5 2 4 fl nb vss
+    fet $hvn 4.5 2 4 fr nb vss
+    fet $hvn 5 1 2 pm vnc fl
+    fet $hvn 5 1 2 vout vnc fr
+    fet $hvn 1 12 1 vnc vnc vss
+    fet $hvn 1 2 1 vpc nb vss
+    fet $hvn 0.5 0.45 1 nb pd vss
+    fet $hvn 0.5 0.45 1 vnc pd vss
+    fet $hvn 0.5 0.45 1 vout pd vss
+    row_end
+}
+
+# trim DAC (circuit trim_dac)
+# Unit array: 63 unit fingers (bits 0 to 5) and the 64 fingers of the pna diode bank in 16 x 8,
+# each finger paired with its mirror through the centre, and a ring of dummy fingers.
+# spread labels over pairs: each pair takes the label furthest behind its share
+proc spread {counts npairs} {
+    set seq {}
+    set given [dict create]
+    dict for {k n} $counts { dict set given $k 0 }
+    for {set p 0} {$p < $npairs} {incr p} {
+        set best ""; set bestd -1e9
+        dict for {k n} $counts {
+            set d [expr {double($n) * ($p + 1) / $npairs - [dict get $given $k]}]
+            if {$d > $bestd} { set bestd $d; set best $k }
+        }
+        dict incr given $best
+        lappend seq $best
+    }
+    return $seq
+}
+proc unit_grid {} {
+    set rows 16; set cols 8
+    for {set r 0} {$r < $rows} {incr r} { for {set c 0} {$c < $cols} {incr c} { set g($r,$c) "" } }
+    # bit 0 and one dummy on the pair nearest the centre
+    set g(7,3) 0
+    set g(8,4) X
+    set pairs {}
+    for {set r 0} {$r < $rows / 2} {incr r} {
+        for {set c 0} {$c < $cols} {incr c} {
+            if {$r == 7 && $c == 3} continue
+            lappend pairs [list $r $c]
+        }
+    }
+    # pairs in a fixed pseudo-random order, so that no bit gathers in one region
+    set seed 12345
+    for {set i [expr {[llength $pairs] - 1}]} {$i > 0} {incr i -1} {
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        set j [expr {$seed % ($i + 1)}]
+        set t [lindex $pairs $i]; lset pairs $i [lindex $pairs $j]; lset pairs $j $t
+    }
+    set seq [spread {P 32 5 16 4 8 3 4 2 2 1 1} [llength $pairs]]
+    foreach p $pairs lab $seq {
+        lassign $p r c
+        set g($r,$c) $lab
+        set g([expr {$rows - 1 - $r}],[expr {$cols - 1 - $c}]) $lab
+    }
+    set out {}
+    for {set r 0} {$r < $rows} {incr r} {
+        set line {}
+        for {set c 0} {$c < $cols} {incr c} { lappend line $g($r,$c) }
+        lappend out $line
+    }
+    return $out
+}
+proc sink_grid {} {
+    set out {}
+    for {set r 0} {$r < 8} {incr r} {
+        set line {}
+        for {set c 0} {$c < 8} {incr c} { lappend line [expr {($r + $c) % 2 ? "S" : "N"}] }
+        lappend out $line
+    }
+    return $out
+}
+proc dac_rows {} {
+    global hvn hvp
+    # sink array: 32 fixed-sink fingers (S) and 32 nna diode fingers (N)
+    set grid [list [lrepeat 8 X]]
+    foreach r [sink_grid] { lappend grid $r }
+    lappend grid [lrepeat 8 X]
+    set i 0
+    foreach r $grid {
+        row_begin sink_$i hvn
+        foreach c [concat X $r X] {
+            switch $c {
+                S { fet $hvn 0.3 20 1 e nna vss }
+                N { fet $hvn 0.3 20 1 nna nna vss }
+                X { fet $hvn 0.3 20 1 vss vss vss }
+            }
+        }
+        row_end
+        incr i
+    }
+    # DAC switches, feeds and start-up replicas
+    row_begin dac_n hvn
+    foreach k {0 1} {
+        fet $hvn 0.44 2 1 pna nb fp${k}a
+        fet $hvn 0.44 2 1 fp${k}a nb fp${k}b
+        fet $hvn 0.44 2 1 fp${k}b nb vss
+    }
+    fet $hvn 4 2 1 rp nb rps
+    fet $hvn 1 0.45 1 rps boost_h vss
+    fet $hvn 0.5 0.45 1 nna boost_h rn
+    fet $hvn 0.5 0.45 1 nna pd vss
+    foreach k {0 1 2 3 4 5} {
+        fet $hvn 0.3 0.45 1 d$k c${k}_h e
+        fet $hvn 0.3 0.45 1 d$k c${k}_hb vcm
+    }
+    foreach k {0 1 2 3} { fet $hvn 0.3 2 15 rn rn vss }
+    row_end
+    row_begin dac_p hvp
+    fet $hvp 0.3 2.45 1 nna pb vdd
+    foreach k {0 1 2 3} { fet $hvp 0.3 2 15 rp rp vdd }
+    fet $hvp 8 2 1 rn pb rns
+    fet $hvp 2 0.45 1 rns boost_hb vdd
+    fet $hvp 0.5 0.45 1 pna boost_hb rp
+    fet $hvp 0.5 0.45 1 pna pdb vdd
+    row_end
+    # unit array
+    set ug [unit_grid]
+    foreach r $ug { puts "units [join $r {}]" }
+    set grid [list [lrepeat 8 X]]
+    foreach r $ug { lappend grid $r }
+    lappend grid [lrepeat 8 X]
+    set i 0
+    foreach r $grid {
+        row_begin units_$i hvp
+        foreach c [concat X $r X] {
+            switch $c {
+                P { fet $hvp 0.3 20 1 pna pna vdd }
+                X { fet $hvp 0.3 20 1 vdd vdd vdd }
+                default { fet $hvp 0.3 20 1 d$c pna vdd }
+            }
+        }
+        row_end
+        incr i
+    }
+}
+
+# ---------------------------------------------------------------- the core
+
+if {![info exists env(LAYOUT_NO_MAIN)]} {
+    cap_rows
+    switch_rows
+    shifter_rows $shifters
+    ota_rows
+    dac_rows
+    cellname create cds_core
+    build cds_core {col_n col_p vcm vref vout vfb nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl vss}
+    load cds_core
+    select top cell
+    writeall force cds_core
+    gds write cds_core.gds
+    if {[info exists env(LAYOUT_DRC)]} {
+        drc catchup
+        foreach {reason boxes} [drc listall why] {
+            puts "DRC [llength $boxes] x $reason  e.g. [lindex $boxes 0]"
+        }
+    }
+    quit -noprompt
+}
