@@ -93,7 +93,7 @@ logic is placed as transistors. The stalled nodes had only gate capacitance: the
 the nets of the logic. The benches now carry estimated routes, 20 fF on each control line
 from the chip, 5 fF on each line between the logic and the column and 2 fF on each internal
 net of the synthesised logic, after which the nominal whole column ran at every corner. The power
-bench with the logic on transistors still stops later in the run, and is listed as pending.
+bench with the logic on transistors still stopped later in the run (next section).
 
 Logic ground footer shorted by the substrate
 --------------------------------------------
@@ -151,3 +151,17 @@ phase shifters nearest the switches, and the phase lines carry 16 to 27 fF. The 
 offset_n_mv -3.0 and offset_p_mv -93.7, inl_n_pct 0.106 and inl_p_pct 0.229 (schematic
 0.105 and 0.230); the p+ offset still follows that skew until the p+ phase breaks before it
 makes.
+
+Power bench stopped at clock edges
+----------------------------------
+
+With the synthesised logic on transistors, the power bench stopped with "timestep too small,
+trouble with node vdd" at the truncation tolerance ngspice uses without XSPICE devices (7),
+at 0.62 us, the first clock edge after enable. KLU, 100 pF of supply decoupling on vdd and
+vddl, gmin, vntol, itl4, maxord 2, reltol 1e-3 and method=trap each left it stopping between
+0.52 us and 1.3 us. Only a looser absolute current tolerance (abstol 100 pA, against uA
+supply currents) got past that edge. With it, trtol 7 stopped at 1.57 us, trtol 5 at 1.97 us
+and trtol 3 at 5.87 us, after 12.8 CPU minutes. At tt the first 1.2 us took 132 s, about
+90 % of it in device evaluation (2,086 MOSFETs in the logic alone), and 78 % of the time
+points lie within 5 ns after a clock edge. Sharper clock edges (0.2 ns) did not reduce the
+points.
