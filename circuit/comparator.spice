@@ -1,4 +1,4 @@
-.subckt comparator inp inn cmp caz csel clatch nb pb pd pdb vdd vddl vss
+.subckt comparator inp inn cmp caz csel clatch nb pb vcm vdd vddl vss
 
 * control levels to 3.3 V
 Xlsaz caz az azb vddl vdd vss level_shifter
@@ -9,14 +9,10 @@ Xlssel csel sel selb vddl vdd vss level_shifter
 XMSN inp sel gp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * as XMSN, passes the upper half of the range
 XMSP inp selb gp vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* park at inn during auto-zero
-XMZN inn az gp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* parked at inn whenever not selected, power-down included
+XMZN inn selb gp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * as XMZN
-XMZP inn azb gp vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* park at inn in power-down, logic lines low then
-XMQN inn pd gp vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* as XMQN
-XMQP inn pdb gp vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMZP inn sel gp vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * preamp tail
 * 4 uA off pb
@@ -44,20 +40,18 @@ XCP lp outp cap_cmim w=8.2u l=8.2u
 * as XCP
 XCM lm outm cap_cmim w=8.2u l=8.2u
 
-* latch-side clamps to vddl
-* hv, takes 3.3 V gate drive
-XMCP lp az vddl vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* latch-side clamps to vcm, held by caz in power-down too
+* The plates rest at vcm (1.0 V) rather than vddl: a decision lifts one plate by the
+* preamp's swing, and vddl itself is already 1.32 V at the fast corner.
+* wide, so the latch's reset kick lifts a clamped plate by well under 0.1 V
+XMCP lp az vcm vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * as XMCP
-XMCM lm az vddl vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* clamp in power-down
-XMKP lp pd vddl vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* as XMKP
-XMKM lm pd vddl vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMCM lm az vcm vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * strongarm latch on vddl
 * tail switch
 XML0 ls clatch vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input pair, 4 um2 for about 2 mV
+* input pair, 2 um2 (w is the total width) for about 2.8 mV
 XML1 xm lp ls vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * as XML1
 XML2 xp lm ls vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -4,6 +4,9 @@
 // decisions of the 6-bit trim code, MSB first, and one cycle with the finished code. It then
 // raises ready, reads a row of both junctions on row_start, and with test high keeps the
 // calibrated output and strobes the comparator every five clocks so its threshold can be found.
+// The comparator's latch-side plates are clamped (caz) whenever its input or its latch may
+// move them: the clamp closes a clock after the strobe starts and before the latch resets, and
+// the input returns to its park a clock after that.
 `timescale 1ns / 1ps
 
 module column_logic (
@@ -39,16 +42,27 @@ module column_logic (
   localparam int P_PHASE_CLOCKS = 23;
   localparam int MONITOR_CLOCKS = 5;
 
-  // transfer clocks, counted from the end of sampling
+  // monitor clocks: plates released, input selected, latch; the last clock clamps again
+  // with the latch still set
+  localparam int M_RELEASE = 1;
+  localparam int M_SELECT = 2;
+  localparam int M_LATCH = 3;
+
+  // transfer clocks, counted from the end of sampling. The latch fires one clock before the
+  // end of the transfer and stays set through it, so the plates are clamped again before the
+  // latch resets and before the output returns to reset.
   localparam int T_AZ_OFF = 1;
   localparam int T_FB_ON = 2;
   localparam int T_RESET = 3;
   localparam int T_WINDOW = 8;
+  localparam int T_CMP_RELEASE = 10;
   localparam int T_CMP_SEL = 11;
   localparam int T_STROBE = 18;
-  localparam int T_LATCH = 19;
+  localparam int T_LATCH = 18;
 
-  // p+ transfer clocks
+  // p+ transfer clocks: Cs_n leaves while the amplifier is still in unity gain,
+  // two clocks before Cf closes, so the level shifters' skew cannot reorder them
+  localparam int U_CN_OFF = 2;
   localparam int U_AZ_OFF = 3;
   localparam int U_FB_ON = 4;
   localparam int U_STEP = 5;
@@ -96,9 +110,9 @@ module column_logic (
       next_cn = 1'b1;
       next_rst_req = t == T_RESET || t == T_RESET + 1;
       next_win = t == T_WINDOW;
-      next_caz = !decide || t < T_CMP_SEL;
-      next_csel = decide && t >= T_CMP_SEL;
-      next_clatch = decide && t == T_LATCH;
+      next_caz = !(decide && t >= T_CMP_RELEASE && t <= T_LATCH);
+      next_csel = decide && t >= T_CMP_SEL && t <= T_LATCH;
+      next_clatch = decide && (t == T_LATCH || t == T_LATCH + 1);
     end
   endtask
 
@@ -145,7 +159,7 @@ module column_logic (
         end else begin
           next_az = u < U_AZ_OFF;
           next_fb = u >= U_FB_ON;
-          next_cn = u < U_FB_ON;
+          next_cn = u < U_CN_OFF;
           next_cp = u >= U_STEP;
           next_win = u == U_STEP + (T_WINDOW - T_RESET);
           next_sample_p = u == U_STEP + (T_STROBE - T_RESET);
@@ -155,20 +169,22 @@ module column_logic (
       MONITOR: begin
         next_cal = 1'b1;
         if (!holding) begin
-          n_sequence(1'b1);
-          next_clatch = 1'b0;
+          n_sequence(1'b0);
         end else begin
           // transfer state held, comparator strobed every MONITOR_CLOCKS
           next_fb = 1'b1;
           next_cn = 1'b1;
-          next_caz = m < 2;
-          next_csel = m >= 2;
-          next_clatch = m == MONITOR_CLOCKS - 1;
+          next_caz = !(m >= M_RELEASE && m <= M_LATCH);
+          next_csel = m >= M_SELECT && m <= M_LATCH;
+          next_clatch = m == M_LATCH || m == M_LATCH + 1;
         end
       end
 
       default: ;
     endcase
+
+    // the input stays selected for one clock after the plates are clamped again
+    if (!caz) next_csel = 1'b1;
   end
 
   // sequencer
@@ -192,8 +208,8 @@ module column_logic (
         end
 
         CALIBRATE: begin
-          // the latch strobe of cycle k is out during clock 0 of cycle k+1,
-          // so its decision is taken at the end of that clock. The last decision,
+          // the latch strobe of cycle k is out during its last clock, and its
+          // decision is taken at the end of clock 0 of cycle k+1. The last decision,
           // of cycle 6, only shows the finished code and changes nothing.
           if (count == 0 && cycle != 0) begin
             if (!cmp) code[6-cycle] <= 1'b0;
@@ -227,7 +243,7 @@ module column_logic (
         end
 
         MONITOR: begin
-          if (!holding && count == SAMPLE_CLOCKS + T_LATCH - 1) begin
+          if (!holding && count == SAMPLE_CLOCKS + T_LATCH) begin
             holding <= 1'b1;
             count <= '0;
           end else if (holding && count == MONITOR_CLOCKS - 1) begin
@@ -247,7 +263,8 @@ module column_logic (
   // registered switch phases, so no decode glitch reaches a switch
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      {az, fb, cn, cp, win, caz, csel, clatch} <= '0;
+      {az, fb, cn, cp, win, csel, clatch} <= '0;
+      caz <= 1'b1;
       {rst_req, cal, sample_n, sample_p, boost} <= '0;
     end else begin
       az <= next_az;
