@@ -1,6 +1,6 @@
-* logic_power: switched logic rail, gated clock, reset synchroniser, pd lines
+* logic_power: switched logic rail, gated clock, reset synchroniser, en_hv and pd lines
 
-.subckt logic_power en rst_n clk vddl_sw clk_g rstn_g en_l pd pdb vdd vddl vss
+.subckt logic_power en rst_n clk vddl_sw clk_g rstn_g en_hv pd pdb vdd vddl vss
 
 * en to 3.3 V, always on
 xshift en en_hv en_hv_b vddl vdd vss level_shifter
@@ -24,10 +24,7 @@ xclkg clk_g clk en vddl vss sg13g2_and2_1
 
 * reset synchroniser, released on the second clk_g edge
 xarst arst_n en rst_n vddl vss sg13g2_and2_1
-xsync1 sync1 sync1_n clk_g vddl arst_n vddl vss sg13g2_dfrbp_1
-xsync2 rstn_g sync2_n clk_g sync1 arst_n vddl vss sg13g2_dfrbp_1
-
-* en for the output clamps
-xenl en_l en vddl vss sg13g2_buf_1
+xsync1 sync1 clk_g vddl arst_n vddl vss sg13g2_dfrbpq_1
+xsync2 rstn_g clk_g sync1 arst_n vddl vss sg13g2_dfrbpq_1
 
 .ends logic_power
