@@ -22,8 +22,8 @@ cvref vref 0 10p
 vvcm vcm_src 0 1.0
 rvcm vcm_src vcm 100
 cvcm vcm 0 10p
-* vcmp ramps over +-4 mV around vref in monitor mode
-vvcmp vcmp_src 0 pwl(0 1.4 {tramp-1u} 1.4 {tramp} 1.396 {tramp_end} 1.404)
+* vcmp ramps over +-2 mV around vref in monitor mode
+vvcmp vcmp_src 0 pwl(0 1.4 {tramp-1u} 1.4 {tramp} 1.398 {tramp_end} 1.402)
 rvcmp vcmp_src vcmp 100
 cvcmp vcmp 0 2p
 
@@ -38,18 +38,21 @@ ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vddl})
 ren en_src en 100
 vrst rst_src 0 {vddl}
 rrst rst_src rst_n 100
-vrow row_src 0 pwl(0 0 {tread} 0 {tread+2n} {vddl} {tread+100n} {vddl} {tread+102n} 0)
+* a dark read at tread, and a read of the exposure as it ends
+vrow row_src 0 pwl(0 0 {tread} 0 {tread+2n} {vddl} {tread+100n} {vddl} {tread+102n} 0
++ {texp_end} 0 {texp_end+2n} {vddl} {texp_end+100n} {vddl} {texp_end+102n} 0)
 rrow row_src row_start 100
 vtest test_src 0 pwl(0 0 {tmon} 0 {tmon+2n} {vddl} {tramp_end+1u} {vddl} {tramp_end+1u+2n} 0)
 rtest test_src test 100
 
-* pixel with its photodiode; light only during the exposure
+* pixel with its photodiode; light only during the exposure, 6 fC into the n-well node
+* and 13.5 fC into the p+ node whatever its length
 .include $ROOT/bench/photodiode_dj.spice
 vrstn vrst_n 0 2.6
 vrstp vrst_p 0 0.5
 xpd nw pp 0 photodiode_dj
-iexp_n nw 0 pwl(0 0 {texp} 0 {texp+10n} 2n {texp_end} 2n {texp_end+10n} 0)
-iexp_p nw pp pwl(0 0 {texp} 0 {texp+10n} 4.5n {texp_end} 4.5n {texp_end+10n} 0)
+iexp_n nw 0 pwl(0 0 {texp} 0 {texp+10n} {6e-15/(texp_end-texp)} {texp_end} {6e-15/(texp_end-texp)} {texp_end+10n} 0)
+iexp_p nw pp pwl(0 0 {texp} 0 {texp+10n} {13.5e-15/(texp_end-texp)} {texp_end} {13.5e-15/(texp_end-texp)} {texp_end+10n} 0)
 xpix nw pp col_n col_p vrst_n vrst_p pix_rstn pix_rstp pix_seln pix_selp vdd_pix 0 pixel_dj
 
 * row driver: reset while rst_req or cal, and while the column is off; this row selected

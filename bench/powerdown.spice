@@ -5,9 +5,9 @@ alncolumntrim power-down current: whole column with the synthesised logic as kit
 .param tmon = 2
 .param tramp = 3
 .param tramp_end = 4
-.param texp = 5
-.param texp_end = 6
-.param tread = 7
+.param tread = 5
+.param texp = 6
+.param texp_end = 7
 .param tstop = 4u
 
 .include $ROOT/bench/column_fixture.spice

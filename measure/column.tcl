@@ -34,8 +34,8 @@ proc column_figures {table} {
             cmp [expr {[measure::at $t $cmp [expr {$td + 90e-9}]] > $half}]]
     }
 
-    # calibration: the seven decisions up to ready; monitor: those after the row read
-    set read_end [lindex [measure::crossings $t $sample_p $half fall] 0]
+    # calibration: the seven decisions up to ready; monitor: those after the last row read
+    set read_end [lindex [measure::crossings $t $sample_p $half fall] end]
     if {$read_end eq ""} { error "no p+ sample strobe" }
     set calibration {}
     set monitor {}
@@ -97,38 +97,64 @@ proc column_figures {table} {
     set calibrated [expr {[dict get $final vout] - [dict get $final vcmp]}]
     measure::print cal_error_lsb [expr {abs($calibrated - $threshold) / $lsb}]
 
-    # row read: each junction's output at its strobe's falling edge
-    set t_sn [lindex [measure::crossings $t $sample_n $half fall] 0]
-    set t_sp $read_end
-    if {$t_sn eq ""} { error "no n-well sample strobe" }
-    set t_az {}
-    foreach edge [measure::crossings $t $az $half fall] { if {$edge < $t_sn} { set t_az $edge } }
-    set t_cp {}
-    foreach edge [measure::crossings $t $cp $half fall] { if {$edge < $t_sn} { set t_cp $edge } }
-    if {$t_az eq "" || $t_cp eq ""} { error "no transfer start before the n-well strobe" }
-
-    # latch inputs over the read, from row start to just after the p+ strobe
-    set t_row [lindex [measure::crossings $t $row_start $half rise] 0]
-    if {$t_row eq ""} { error "no row start" }
-    set latch_max [expr {max([measure::maximum $t $lp $t_row [expr {$t_sp + 200e-9}]], \
-        [measure::maximum $t $lm $t_row [expr {$t_sp + 200e-9}]])}]
+    # latch inputs from enable to the end of the record
+    set latch_max [expr {max([measure::maximum $t $lp $t_en [lindex $t end]], \
+        [measure::maximum $t $lm $t_en [lindex $t end]])}]
     measure::print latch_input_max_v $latch_max
 
-    # power over the read, from row start to the p+ strobe, without the logic
-    measure::print read_uw [expr {[measure::average $t $supply_w $t_row $t_sp] * 1e6}]
+    # the two row reads, dark then lit: each junction's output at its strobe's falling edge
+    set strobes_n [measure::crossings $t $sample_n $half fall]
+    set strobes_p [measure::crossings $t $sample_p $half fall]
+    if {[llength $strobes_n] != 2 || [llength $strobes_p] != 2} {
+        error "expected a dark and a lit read, found [llength $strobes_n] n-well and [llength $strobes_p] p+ strobes"
+    }
+    set reads {}
+    foreach t_sn $strobes_n t_sp $strobes_p {
+        lappend reads [read_levels $t $az $cp $nw $pp $vout $half $t_sn $t_sp]
+    }
+    lassign $reads dark lit
 
-    set nw_step [expr {[measure::at $t $nw $t_sn] - [measure::at $t $nw $t_az]}]
-    set pp_step [expr {[measure::at $t $pp $t_cp] - [measure::at $t $pp $t_sp]}]
+    # power over the lit read, from its row start to its p+ strobe, without the logic
+    set t_row ""
+    foreach edge [measure::crossings $t $row_start $half rise] {
+        if {$edge < [dict get $lit t_sp] && $edge > [dict get $dark t_sp]} { set t_row $edge }
+    }
+    if {$t_row eq ""} { error "no row start for the lit read" }
+    measure::print read_uw [expr {[measure::average $t $supply_w $t_row [dict get $lit t_sp]] * 1e6}]
+
+    # gains from the dark read to the lit one
+    set nw_step [expr {[dict get $lit nw_step] - [dict get $dark nw_step]}]
+    set pp_step [expr {[dict get $lit pp_step] - [dict get $dark pp_step]}]
     if {abs($nw_step) < 0.05 || abs($pp_step) < 0.05} { error "integrating-node steps under 50 mV" }
-
-    # the n-well read's dark output is the calibrated output; the p+ read's is taken as vref
-    set gain_n [expr {([dict get $final vout] - [measure::at $t $vout [expr {$t_sn - 5e-9}]]) / $nw_step}]
-    set gain_p [expr {([measure::at $t $vout [expr {$t_sp - 5e-9}]] - $vref_value) / $pp_step}]
+    set gain_n [expr {([dict get $dark vout_n] - [dict get $lit vout_n]) / $nw_step}]
+    set gain_p [expr {([dict get $lit vout_p] - [dict get $dark vout_p]) / $pp_step}]
     measure::print nw_step_v $nw_step
     measure::print pp_step_v $pp_step
     measure::print read_gain_n $gain_n
     measure::print read_gain_p $gain_p
     measure::print read_gain_min [expr {min($gain_n, $gain_p)}]
+
+    # p+ dark offset: the p+ output at zero node step, against vref, taking out what little
+    # the dark read integrated
+    set vref_dark [measure::at $t $vref [dict get $dark t_sp]]
+    set dark_p [expr {[dict get $dark vout_p] - $gain_p * [dict get $dark pp_step] - $vref_dark}]
+    measure::print dark_offset_p_mv [expr {abs($dark_p) * 1e3}]
+}
+
+# levels of one row read: node steps from the end of its sampling to its strobes, and the
+# output just before each strobe
+proc read_levels {t az cp nw pp vout half t_sn t_sp} {
+    set t_az ""
+    foreach edge [measure::crossings $t $az $half fall] { if {$edge < $t_sn} { set t_az $edge } }
+    set t_cp ""
+    foreach edge [measure::crossings $t $cp $half fall] { if {$edge < $t_sn} { set t_cp $edge } }
+    if {$t_az eq "" || $t_cp eq ""} { error "no transfer start before the n-well strobe at $t_sn" }
+    if {$t_sp <= $t_sn} { error "p+ strobe before the n-well strobe at $t_sn" }
+    return [dict create t_sn $t_sn t_sp $t_sp \
+        nw_step [expr {[measure::at $t $nw $t_sn] - [measure::at $t $nw $t_az]}] \
+        pp_step [expr {[measure::at $t $pp $t_cp] - [measure::at $t $pp $t_sp]}] \
+        vout_n [measure::at $t $vout [expr {$t_sn - 5e-9}]] \
+        vout_p [measure::at $t $vout [expr {$t_sp - 5e-9}]]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "column.tcl"} {

@@ -2,9 +2,11 @@
 source [file join $root measure column.tcl]
 
 # A column with output offset `offset`, DAC step `lsb` and comparator threshold `threshold`
-# (cmp = 1 when vout - vcmp > threshold). The SAR runs as the logic does. Over the read the
-# latch inputs peak at `lp_peak` and `lm_peak`; during calibration they reach 1.3 V.
-proc synthetic_column {offset lsb threshold gain_n gain_p {lp_peak 1.05} {lm_peak 1.1}} {
+# (cmp = 1 when vout - vcmp > threshold). The SAR runs as the logic does. A dark read, whose p+
+# node has integrated `dark_p` volts, and a lit read follow ready; the p+ read carries its own
+# offset `offset_p`. Before enable the latch inputs sit at 1.5 V (outside the figure's span);
+# after it they peak at `lp_peak` during calibration and at `lm_peak` during the lit read.
+proc synthetic_column {offset lsb threshold gain_n gain_p offset_p {dark_p 0.002} {lp_peak 1.05} {lm_peak 1.1}} {
     set vddl 1.2
     set vref 1.4
     set t_en 0.5e-6
@@ -24,23 +26,25 @@ proc synthetic_column {offset lsb threshold gain_n gain_p {lp_peak 1.05} {lm_pea
             if {$bit > 0} { set code [expr {$code | (1 << ($bit - 1))}] }
         }
     }
-    set t_ready [lindex $strobes end 0]
+    set t_ready [expr {[lindex $strobes end 0] + 100e-9}]
     set vout_final [lindex $strobes end 2]
     set final_code [lindex $strobes end 1]
     set t_window [expr {5e-6 - 1.1e-6}]
 
-    # row read after ready
-    set t_read [expr {$t_ready + 3.6e-6}]
-    set t_cp $t_read
-    set t_az [expr {$t_read + 100e-9}]
-    set t_reset [expr {$t_read + 300e-9}]
-    set t_sn [expr {$t_read + 1.8e-6}]
-    set t_sp [expr {$t_read + 4.1e-6}]
-    set vout_n [expr {$vout_final - $gain_n * 0.6}]
-    set vout_p [expr {$vref + $gain_p * 0.5}]
+    # dark read, then lit read, 5 us apart: node levels at sampling and after the reset
+    set reads {}
+    foreach index {0 1} nw_signal [list 2.6 2.0] pp_signal [list [expr {0.5 + $dark_p}] 1.0] {
+        set t_read [expr {$t_ready + 1e-6 + $index * 5e-6}]
+        lappend reads [dict create t_read $t_read t_az [expr {$t_read + 100e-9}] \
+            t_reset [expr {$t_read + 300e-9}] t_sn [expr {$t_read + 1.8e-6}] t_sp [expr {$t_read + 4.1e-6}] \
+            nw_signal $nw_signal pp_signal $pp_signal \
+            vout_n [expr {$vout_final - $gain_n * (2.6 - $nw_signal)}] \
+            vout_p [expr {$vref + $offset_p + $gain_p * ($pp_signal - 0.5)}]]
+    }
+    set t_lit_end [dict get [lindex $reads 1] t_sp]
 
-    # monitor after the read: vcmp ramps from vref - 4 mV in 0.25 mV steps
-    set t_monitor [expr {$t_sp + 3e-6}]
+    # monitor after the reads: vcmp ramps from vref - 4 mV in 0.25 mV steps
+    set t_monitor [expr {$t_lit_end + 3e-6}]
     for {set step 0} {$step < 32} {incr step} {
         set vcmp [expr {$vref - 4e-3 + $step * 0.25e-3}]
         lappend strobes [list [expr {$t_monitor + $step * 0.5e-6}] $final_code $vout_final $vcmp \
@@ -71,16 +75,26 @@ proc synthetic_column {offset lsb threshold gain_n gain_p {lp_peak 1.05} {lm_pea
             set vout $vout_final
             set vcmp $vref
         }
-        set az [expr {$t < $t_az ? $vddl : 0}]
-        set cp [expr {$t < $t_cp ? $vddl : 0}]
-        set nw [expr {$t < $t_reset ? 2.0 : 2.6}]
-        set pp [expr {$t < $t_reset ? 1.0 : 0.5}]
-        if {$t >= $t_read && $t < $t_sp + 500e-9} {
-            set vout [expr {$t < $t_reset + 50e-9 ? $vout_final : ($t < $t_sn + 200e-9 ? $vout_n : $vout_p)}]
+
+        # switches, nodes and output of the read under way, if any
+        set az [expr {$t < $t_ready ? $vddl : 0}]
+        set cp $az
+        set nw 2.6
+        set pp 0.5
+        set sample_n 0
+        set sample_p 0
+        set row_start 0
+        foreach read $reads {
+            dict with read {
+                if {$t >= $t_read - 200e-9 && $t < $t_read} { set row_start $vddl; set az $vddl; set cp $vddl }
+                if {$t >= $t_read - 500e-9 && $t < $t_reset} { set nw $nw_signal; set pp $pp_signal }
+                if {$t >= $t_read && $t < $t_sp + 500e-9} {
+                    set vout [expr {$t < $t_reset + 50e-9 ? $vout_final : ($t < $t_sn + 200e-9 ? $vout_n : $vout_p)}]
+                }
+                if {$t >= $t_sn - 100e-9 && $t < $t_sn} { set sample_n $vddl }
+                if {$t >= $t_sp - 100e-9 && $t < $t_sp} { set sample_p $vddl }
+            }
         }
-        set sample_n [expr {$t >= $t_sn - 100e-9 && $t < $t_sn ? $vddl : 0}]
-        set sample_p [expr {$t >= $t_sp - 100e-9 && $t < $t_sp ? $vddl : 0}]
-        set row_start [expr {$t >= $t_read - 100e-9 && $t < $t_read ? $vddl : 0}]
         set win 0
         foreach strobe [lrange $strobes 0 6] {
             set open [expr {[lindex $strobe 0] - 1.1e-6}]
@@ -89,17 +103,17 @@ proc synthetic_column {offset lsb threshold gain_n gain_p {lp_peak 1.05} {lm_pea
         set in_first [expr {$t >= $t_window - 50e-9 && $t < $t_window + 150e-9}]
         set unit [expr {$in_first ? -$unit_a : -0.2e-9}]
         set sink [expr {$in_first ? $sink_a : 2 * $sink_a}]
-        set lp 0.6
-        set lm 0.6
-        if {$t > 2e-6 && $t < 3e-6} { set lp 1.3; set lm 1.3 }
-        if {abs($t - ($t_read + 1e-6)) < 5e-9} { set lp $lp_peak }
-        if {abs($t - ($t_read + 3e-6)) < 5e-9} { set lm $lm_peak }
+        set lp [expr {$t < $t_en - 20e-9 ? 1.5 : 1.0}]
+        set lm $lp
+        if {abs($t - 8e-6) < 5e-9} { set lp $lp_peak }
+        if {abs($t - ([dict get [lindex $reads 1] t_read] + 3e-6)) < 5e-9} { set lm $lm_peak }
         set row [list $t $en $ready $clatch $cmp $vout $vcmp $vref $az $cp $sample_n $sample_p $nw $pp $vddl]
         for {set bit 5} {$bit >= 0} {incr bit -1} {
             lappend row [expr {($code_now >> $bit) & 1 ? $vddl : 0}]
         }
-        # 150 uW while reading, 400 uW before
-        set supply [expr {$t >= $t_read - 100e-9 && $t < $t_sp ? 150e-6 : 400e-6}]
+        # 150 uW while reading the lit row, 400 uW elsewhere
+        set lit [lindex $reads 1]
+        set supply [expr {$t >= [dict get $lit t_read] - 300e-9 && $t < [dict get $lit t_sp] ? 150e-6 : 400e-6}]
         lappend row $win $row_start $lp $lm $unit $sink $supply
         lappend rows $row
     }
@@ -128,10 +142,10 @@ proc capture {script} {
     return $::captured
 }
 
-# offset +7.3 mV, LSB 1.1 mV, threshold +0.4 mV, gains 0.95 and 0.9
-lassign [synthetic_column 7.3e-3 1.1e-3 0.4e-3 0.95 0.90] table expected code
+# offset +7.3 mV, LSB 1.1 mV, threshold +0.4 mV, gains 0.95 and 0.9, p+ offset -3.2 mV
+lassign [synthetic_column 7.3e-3 1.1e-3 0.4e-3 0.95 0.90 -3.2e-3] table expected code
 set figures [figures_of $table]
-check_near "ready time" [dict get $figures ready_us] 20.1 0.02
+check_near "ready time" [dict get $figures ready_us] 20.2 0.02
 check_near "LSB" [dict get $figures lsb_mv] 1.1 0.01
 check "final code" {[dict get $figures final_code] == $code}
 check_near "comparator threshold" [dict get $figures comparator_offset_mv] 0.4 0.13
@@ -139,21 +153,36 @@ check_near "calibration error" [dict get $figures cal_error_lsb] $expected 0.12
 check_near "n-well gain" [dict get $figures read_gain_n] 0.95 0.002
 check_near "p+ gain" [dict get $figures read_gain_p] 0.90 0.002
 check_near "smaller gain, p+ smaller" [dict get $figures read_gain_min] 0.90 0.002
+check_near "p+ node step" [dict get $figures pp_step_v] 0.498 0.001
+check_near "p+ dark offset, dark step taken out" [dict get $figures dark_offset_p_mv] 3.2 0.05
 check_near "DAC unit current" [dict get $figures dac_unit_na] 3.1 0.05
 check_near "DAC sink current per finger" [dict get $figures dac_sink_na] 2.9 0.05
 check_near "latch input, lm higher" [dict get $figures latch_input_max_v] 1.1 0.001
-check_near "power over the read" [dict get $figures read_uw] 150.0 1.0
+check_near "power over the lit read" [dict get $figures read_uw] 150.0 1.0
 
-# the other order of gains, a negative threshold and offset
-lassign [synthetic_column -12.0e-3 0.9e-3 -1.6e-3 0.80 0.97 1.15 1.0] table expected code
+# the other order of gains, a negative threshold and offset, a positive p+ offset
+lassign [synthetic_column -12.0e-3 0.9e-3 -1.6e-3 0.80 0.97 4.5e-3 0.002 1.15 1.0] table expected code
 set figures [figures_of $table]
 check_near "smaller gain, n-well smaller" [dict get $figures read_gain_min] 0.80 0.002
 check_near "negative threshold" [dict get $figures comparator_offset_mv] -1.6 0.13
 check_near "calibration error, second case" [dict get $figures cal_error_lsb] $expected 0.15
 check_near "untrimmed offset" [dict get $figures untrimmed_mv] 12.0 0.01
-check_near "latch input, lp higher" [dict get $figures latch_input_max_v] 1.15 0.001
+check_near "latch input, lp higher during calibration" [dict get $figures latch_input_max_v] 1.15 0.001
+check_near "positive p+ dark offset" [dict get $figures dark_offset_p_mv] 4.5 0.05
 
 # a record whose comparator never changes over the ramp must fail
 # an offset beyond the DAC range leaves the comparator at 1 over the whole ramp
-lassign [synthetic_column 40e-3 0.5e-3 0 0.95 0.90] table expected code
+lassign [synthetic_column 40e-3 0.5e-3 0 0.95 0.90 0] table expected code
 check_error "threshold outside the ramp" { figures_of $table }
+
+# a record with one read only must fail
+lassign [synthetic_column 7.3e-3 1.1e-3 0.4e-3 0.95 0.90 -3.2e-3] table expected code
+set index [lsearch -exact [dict get $table names] sample_p]
+set rows {}
+set seen 0
+foreach row [dict get $table rows] {
+    if {[lindex $row 0] > 30e-6} { lset row $index 0 }
+    lappend rows $row
+}
+dict set table rows $rows
+check_error "lit read missing" { figures_of $table }
