@@ -4,6 +4,7 @@
 // decisions of the 6-bit trim code, MSB first, and one cycle with the finished code. It then
 // raises ready, reads a row of both junctions on row_start, and with test high keeps the
 // calibrated output and strobes the comparator every five clocks so its threshold can be found.
+// If test is already high as calibration ends, the monitor holds the last calibration transfer.
 // The comparator's latch-side plates are clamped (caz) whenever its input or its latch may
 // move them: the clamp closes a clock after the strobe starts and before the latch resets, and
 // the input returns to its park a clock after that.
@@ -218,7 +219,12 @@ module column_logic (
           if (count == CYCLE_CLOCKS - 1) begin
             count <= '0;
             if (cycle == CAL_CYCLES - 1) begin
-              state <= IDLE;
+              if (test) begin
+                state <= MONITOR;
+                holding <= 1'b1;
+              end else begin
+                state <= IDLE;
+              end
               ready <= 1'b1;
             end else begin
               cycle <= cycle + 1'b1;

@@ -1,4 +1,5 @@
-// Switch-order test of the column logic through calibration, two row reads and the monitor.
+// Switch-order test of the column logic through calibration, the monitor straight after it,
+// two row reads and the monitor again from idle.
 // Counts every clock edge that breaks one of these rules:
 //   the comparator input returns to its park (csel falls) only while the latch-side plates
 //     are clamped (caz), in this clock and the one before;
@@ -62,8 +63,12 @@ module sequence_tb;
     fork
       forever @(posedge clk) cmp = $random;
     join_none
+    repeat (200) @(negedge clk);
+    test = 1'b1;
     wait (ready === 1'b1);
-    repeat (3) @(negedge clk);
+    repeat (40) @(negedge clk);
+    test = 1'b0;
+    repeat (10) @(negedge clk);
     repeat (2) begin
       row_start = 1'b1;
       @(negedge clk) row_start = 1'b0;
@@ -73,8 +78,8 @@ module sequence_tb;
     repeat (80) @(negedge clk);
     test = 1'b0;
     repeat (20) @(negedge clk);
-    // 7 calibration strobes and at least 10 in the monitor
-    if (strobes < 17) violation("too few latch strobes");
+    // 7 calibration strobes and at least 8 in each monitor
+    if (strobes < 23) violation("too few latch strobes");
     if (cn_openings != 2) violation("expected one Cs_n opening in each p+ transfer");
     $display("edges = %0d", edges);
     $display("strobes = %0d", strobes);
