@@ -1,15 +1,16 @@
-alncolumntrim whole column: enable, calibration, ready, a dark and a lit row read of both junctions, comparator monitor
+alncolumntrim whole column: enable, calibration, ready, comparator monitor, a dark and a lit row read of both junctions
 * Logic in Icarus through d_cosim, every analog block and the logic supply on transistors.
 * Figures come from measure/column.tcl, run after the deck on column.dat.
 
-.param ten = 0.2u
-.param tread = 22.7u
-.param texp = 27.6u
-.param texp_end = 28u
-.param tmon = 33u
-.param tramp = 36u
-.param tramp_end = 40u
-.param tstop = 40.1u
+* test rises during calibration, so the monitor holds the calibrated output from ready on
+.param ten = 0.1u
+.param tmon = 20u
+.param tramp = 22.7u
+.param tramp_end = 26.7u
+.param tread = 27.4u
+.param texp = 32.35u
+.param texp_end = 32.75u
+.param tstop = 37.75u
 
 .include $ROOT/bench/column_fixture.spice
 
@@ -51,10 +52,11 @@ rq_sample_p b_sample_p l_sample_p 3k
 * switched logic rail: cells and wiring, estimated
 xcrail vddl_sw 0 cap_cmim w=18.26u l=18.26u
 
-* Run time: KLU, trapezoidal integration and a truncation tolerance of 7 in place of the 1 that
-* ngspice forces with XSPICE devices. abstol 1e-10 keeps the first gated clock edge from
-* stopping the run with timestep too small.
-.options klu method=trap abstol=1e-10
+* Run time: KLU and a truncation tolerance of 7 in place of the 1 that ngspice forces with
+* XSPICE devices. Gear, since trapezoidal integration at this tolerance stopped at a latch
+* strobe at slow_cold with timestep too small; abstol 1e-10 does the same for the first
+* gated clock edge.
+.options klu method=gear abstol=1e-10
 .tran 2n {tstop} 0 10n
 .control
 save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) @n.xcol.xcore.xdac.xmu0.nsg13_hv_pmos[ids] @n.xcol.xcore.xdac.xms.nsg13_hv_nmos[ids] i(vvdd) i(vvddl) v(vdd_src) v(vddl_src)

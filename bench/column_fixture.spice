@@ -23,7 +23,7 @@ vvcm vcm_src 0 1.0
 rvcm vcm_src vcm 100
 cvcm vcm 0 10p
 * vcmp ramps over +-2 mV around vref in monitor mode
-vvcmp vcmp_src 0 pwl(0 1.4 {tramp-1u} 1.4 {tramp} 1.398 {tramp_end} 1.402)
+vvcmp vcmp_src 0 pwl(0 1.4 {tramp-0.2u} 1.4 {tramp} 1.398 {tramp_end} 1.402)
 rvcmp vcmp_src vcmp 100
 cvcmp vcmp 0 2p
 
@@ -42,7 +42,7 @@ rrst rst_src rst_n 100
 vrow row_src 0 pwl(0 0 {tread} 0 {tread+2n} {vddl} {tread+100n} {vddl} {tread+102n} 0
 + {texp_end} 0 {texp_end+2n} {vddl} {texp_end+100n} {vddl} {texp_end+102n} 0)
 rrow row_src row_start 100
-vtest test_src 0 pwl(0 0 {tmon} 0 {tmon+2n} {vddl} {tramp_end+1u} {vddl} {tramp_end+1u+2n} 0)
+vtest test_src 0 pwl(0 0 {tmon} 0 {tmon+2n} {vddl} {tramp_end+0.1u} {vddl} {tramp_end+0.1u+2n} 0)
 rtest test_src test 100
 
 * pixel with its photodiode; light only during the exposure, 6 fC into the n-well node

@@ -34,16 +34,14 @@ proc column_figures {table} {
             cmp [expr {[measure::at $t $cmp [expr {$td + 90e-9}]] > $half}]]
     }
 
-    # calibration: the seven decisions up to ready; monitor: those after the last row read
-    set read_end [lindex [measure::crossings $t $sample_p $half fall] end]
-    if {$read_end eq ""} { error "no p+ sample strobe" }
+    # calibration: the seven decisions up to ready; monitor: those after it, since a read
+    # strobes no decision
     set calibration {}
     set monitor {}
     foreach decision $decisions {
-        set td [dict get $decision time]
-        if {$td <= $t_ready + 50e-9} {
+        if {[dict get $decision time] <= $t_ready + 50e-9} {
             lappend calibration $decision
-        } elseif {$td > $read_end} {
+        } else {
             lappend monitor $decision
         }
     }
