@@ -54,7 +54,7 @@ xpix nw pp col_n col_p vrst_n vrst_p pix_rstn pix_rstp pix_seln pix_selp vdd 0 p
 * sampling of both, n-well transfer from tn - 0.3 us, unity gain again, p+ transfer from tp - 0.1 us
 vaz az_src 0 pwl(0 {vddl} 2.1u {vddl} 2.102u 0 7.0u 0 7.002u {vddl} 7.2u {vddl} 7.202u 0)
 vfb fb_src 0 pwl(0 0 2.2u 0 2.202u {vddl} 7.0u {vddl} 7.002u 0 7.3u 0 7.302u {vddl})
-vcn cn_src 0 pwl(0 {vddl} 7.3u {vddl} 7.302u 0)
+vcn cn_src 0 pwl(0 {vddl} 7.1u {vddl} 7.102u 0)
 vcp cp_src 0 pwl(0 {vddl} 2.0u {vddl} 2.002u 0 7.4u 0 7.402u {vddl})
 vboost boost_src 0 pwl(0 {vddl} 1u {vddl} 1.002u 0)
 raz az_src az 100
