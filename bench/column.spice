@@ -53,9 +53,9 @@ rq_sample_p b_sample_p l_sample_p 3k
 xcrail vddl_sw 0 cap_cmim w=18.26u l=18.26u
 
 * Run time: KLU and a truncation tolerance of 7 in place of the 1 that ngspice forces with
-* XSPICE devices. Gear, since trapezoidal integration at this tolerance stopped at a latch
-* strobe at slow_cold with timestep too small; abstol 1e-10 does the same for the first
-* gated clock edge.
+* XSPICE devices. Gear, because trapezoidal integration at this tolerance stopped at a latch
+* strobe at slow_cold with timestep too small. abstol 1e-10, because the power bench on the
+* same fixture stopped at the first gated clock edge at this tolerance without it.
 .options klu method=gear abstol=1e-10
 .tran 2n {tstop} 0 10n
 .control
