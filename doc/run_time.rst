@@ -1,0 +1,263 @@
+Run time of the whole-column bench
+==================================
+
+The whole-column bench (``make column``) simulates one column on transistors from enable
+through calibration and ready, the comparator monitor, and a dark and a lit row read of
+both junctions, with the logic in Icarus through d_cosim. CI runs it twelve times (four
+corners, each nominal and with two mismatch seeds), so its CPU time sets most of CI's.
+
+Where the time goes
+-------------------
+
+Almost all of the time is spent in the device models, and ngspice evaluates every MOSFET at
+every time step. The steps crowd around the clock edges: in the final run at tt, two thirds
+of the 43,697 time points are shorter than 0.1 ns, and 99% of those lie within 6 ns after a
+rising or falling clock edge. The time therefore goes with the number of MOSFETs, the points
+per clock edge and the number of clocks in the record. Stopping the reset synchroniser's clock after
+release, or feeding the clock from a sine through kit buffers, did not reduce the points in
+a 4 us slice, so we left the clock path as it was.
+
+What was changed
+----------------
+
+Devices. Each logic output now passes to the column through one hv NMOS gated by en_hv and
+is held by one hv device while en is low, in place of an always-on and2 or nand2b cell. cmp
+comes straight from the comparator's SR latch, which is always on. Resistors of 3 kohm
+after the output bridges stand in for a flop's output stage, in place of 20 kit buffers.
+The reset synchroniser uses dfrbpq flops. The bench went from 602 MOSFETs to 424.
+
+Solver. The deck sets ``.options klu method=gear abstol=1e-10`` and ``set xtrtol=7``.
+ngspice forces a truncation tolerance of 1 whenever an XSPICE device is present, and 7
+takes out about 40% of the time points. With trapezoidal integration at that tolerance the
+nominal run at slow_cold stopped at 19.82 us, at a latch strobe, with timestep too small,
+so the deck uses gear. abstol 1e-10 follows a probe of the power bench, which stopped at the
+first gated clock edge at a tolerance of 7 without it. KLU stays out of the shared [spice]
+options, since it breaks .noise.
+
+Record. The bench starts enable at 0.1 us. test rises during calibration, so the monitor
+holds the calibrated output from ready on without a further CDS cycle, and its vcmp ramp
+spans +-2 mV at the former 1 mV/us. The dark and lit reads follow, with a 0.4 us exposure
+of the same charge as before. The record is 37.75 us, against 43 us before, although it
+now holds two reads.
+
+Runs
+----
+
+All runs are of the schematic at tt with no mismatch (``signoff sim
+signoff/alncolumntrim.toml column --corner tt --samples 0``, one thread), on 2026-12-23.
+CPU time is the user time of that command, post script included. The first row is the
+landed bench at commit 666c67e, whose process ran 21.3 minutes at full load on one core, and
+the last is the mean of the three tt runs (nominal and two seeds) listed further down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Record
+     - Time points
+     - CPU time
+   * - Landed bench (commit 666c67e)
+     - 43 us
+     - 86,563
+     - 21.3 min
+   * - 424 devices, KLU, trapezoidal, tolerance 1
+     - 41.1 us
+     - 65,436
+     - 10.6 min
+   * - and truncation tolerance 7
+     - 41.1 us
+     - 37,875
+     - 7.1 min
+   * - and the latch held through the clamp, +-2 mV ramp
+     - 40.1 us
+     - 36,793
+     - 6.3 min
+   * - gear in place of trapezoidal
+     - 40.1 us
+     - 46,221
+     - 7.9 min
+   * - monitor straight after calibration (final)
+     - 37.75 us
+     - 43,697
+     - 7.1 min
+
+Figures before and after
+------------------------
+
+Both columns are from the nominal run at tt on the schematic. Before is the landed bench at
+commit 666c67e, after is the final bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - ready_us
+     - 22.32
+     - 22.32
+   * - final_code
+     - 38
+     - 37
+   * - comparator_offset_mv
+     - -1.53
+     - -0.86
+   * - cal_error_lsb
+     - 0.04
+     - 0.38
+   * - read_gain_n
+     - 0.843
+     - 0.843
+   * - read_gain_p
+     - 0.846 (against vref)
+     - 0.968 (against the dark read)
+   * - dark_offset_p_mv
+     - not printed (40.1 in the linearity bench)
+     - 1.58
+   * - latch_input_max_v
+     - 1.20 over the read (2.30 from enable, off the waveform)
+     - 1.08 from enable
+   * - read_uw
+     - 107.5
+     - 107.5
+
+The comparator's threshold moved because its latch-side plates now rest at vcm and are
+clamped in a new order, which also moves the calibrated code by one. read_gain_p rose because
+it no longer takes vref as the p+ dark level, so the p+ offset no longer sits inside it.
+
+The decisions near a threshold follow tolerance-sized differences, so the final code and the
+comparator threshold of a seed can move by one step between solver settings while
+cal_error_lsb stays small.
+
+Final bench at every corner
+---------------------------
+
+Each corner was run as ``signoff sim signoff/alncolumntrim.toml column --corner CORNER
+--samples 2 -j 1``, which runs the nominal circuit and seeds 1 and 2, on the schematic, on
+2026-12-23. CPU time is the command's user time divided by its three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - read_gain_min (V/V)
+     - ready_us
+     - final_code
+     - cal_error_lsb
+     - latch_input_max_v
+     - dark_offset_p_mv
+   * - tt
+     - nominal
+     - 0.843
+     - 22.32
+     - 37
+     - 0.38
+     - 1.080
+     - 1.58
+   * - tt
+     - seed 1
+     - 0.843
+     - 22.32
+     - 36
+     - 0.95
+     - 1.080
+     - 2.65
+   * - tt
+     - seed 2
+     - 0.843
+     - 22.32
+     - 36
+     - 0.85
+     - 1.082
+     - 0.63
+   * - slow_cold
+     - nominal
+     - 0.836
+     - 22.32
+     - 34
+     - 0.88
+     - 1.053
+     - 2.42
+   * - slow_cold
+     - seed 1
+     - 0.836
+     - 22.32
+     - 34
+     - 0.42
+     - 1.052
+     - 2.47
+   * - slow_cold
+     - seed 2
+     - 0.836
+     - 22.32
+     - 35
+     - 0.37
+     - 1.058
+     - 1.22
+   * - slow_hot
+     - nominal
+     - 0.823
+     - 22.32
+     - 35
+     - 1.12
+     - 1.077
+     - 2.03
+   * - slow_hot
+     - seed 1
+     - 0.823
+     - 22.32
+     - 35
+     - 0.08
+     - 1.076
+     - 2.12
+   * - slow_hot
+     - seed 2
+     - 0.824
+     - 22.32
+     - 37
+     - 0.49
+     - 1.080
+     - 1.39
+   * - fast_hot
+     - nominal
+     - 0.846
+     - 22.32
+     - 37
+     - 0.46
+     - 1.115
+     - 2.37
+   * - fast_hot
+     - seed 1
+     - 0.846
+     - 22.32
+     - 37
+     - 0.03
+     - 1.115
+     - 2.41
+   * - fast_hot
+     - seed 2
+     - 0.846
+     - 22.32
+     - 36
+     - 0.45
+     - 1.117
+     - 1.29
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU time a run
+   * - tt
+     - 7.1 min
+   * - slow_cold
+     - 7.0 min
+   * - slow_hot
+     - 7.2 min
+   * - fast_hot
+     - 7.6 min
+
+``make column`` itself, timed once more on the shared machine afterwards, used 7.6 CPU
+minutes (454 s), so the margin to 8 minutes is small and depends on the host. Twelve
+whole-column runs now take about 88 CPU minutes in CI, against about 250 before.
