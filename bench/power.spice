@@ -23,9 +23,9 @@ cdec_vddl vddl 0 100p
 
 * breakpoints over every clock edge
 * PSP103 has no Newton limiting. A step of 0.6 ns across a clock edge let Newton diverge in the
-* logic's latches, the model returned NaN and the run stopped with timestep too small (the node
-* named in that message is stale). After each breakpoint ngspice takes a tenth of the gap, so
-* no step over an edge exceeds its 0.25 ns gap. Isolated sources, they drive nothing.
+* logic's latches, the model returned NaN and the run stopped with timestep too small, naming
+* a node (vdd) where it did not start. After each breakpoint ngspice takes a tenth of the gap,
+* so no step over an edge exceeds its 0.25 ns gap. Isolated sources, they drive nothing.
 vbreak_edge break_edge 0 pulse(0 1 20n 0.5n 0.5n 0.5n 50n)
 rbreak_edge break_edge 0 1meg
 vbreak_late break_late 0 pulse(0 1 20.25n 0.5n 0.5n 0.5n 50n)
