@@ -318,9 +318,11 @@ proc build {top ports} {
                 dict set spines $net $xs
                 set xs [expr {$xs + $spine_pitch}]
                 if {[lsearch $shield_nets $net] >= 0} {
+                    # shield spine one free place away, and one free place before the next spine
+                    set xs [expr {$xs + $spine_pitch}]
                     dict set spines vss#$net $xs
                     dict set shieldof vss#$net $net
-                    set xs [expr {$xs + $spine_pitch}]
+                    set xs [expr {$xs + 2 * $spine_pitch}]
                 }
             } else {
                 set xsd {}
@@ -393,15 +395,16 @@ proc build {top ports} {
         if {[llength $shielded]} {
             set vx [dict get $spines vss]
             set a0 [expr {[tcl::mathfunc::min {*}[lmap iv $shielded {lindex $iv 0}]] - 0.6}]
+            # an empty track each side keeps the shield's own capacitance off the summing node
             set k [llength $ends]
             dict set tr vss#shield$k [list $k $a0 $vx]
             lappend ends $vx
             foreach iv $shielded {
                 lassign $iv a b net
-                dict set tr $net [list [expr {$k + 1}] $a $b]
-                dict set tr vss#shield[expr {$k + 2}] [list [expr {$k + 2}] $a0 $vx]
-                lappend ends $b $vx
-                incr k 2
+                dict set tr $net [list [expr {$k + 2}] $a $b]
+                dict set tr vss#shield[expr {$k + 4}] [list [expr {$k + 4}] $a0 $vx]
+                lappend ends $vx $b $vx $vx
+                incr k 4
             }
         }
         lappend chtracks $tr
@@ -616,11 +619,12 @@ proc switch_rows {} {
     fet $hvn 0.3 0.45 1 sum cn_hb sum
     fet $hvn 0.6 0.45 1 csp cp_h sum
     fet $hvn 0.3 0.45 1 sum cp_hb sum
+    # DAC window switches (circuit trim_dac), beside the summing node's other switches and
+    # away from the feedback switch, whose vfb side would add to Cf
+    fet $hvn 0.3 0.45 1 sum win_h e
+    fet $hvn 0.3 0.45 1 e win_hb vcm
     fet $hvn 1 0.45 1 cfo az_h vref
     fet $hvn 1 0.45 1 cfo fb_h vfb
-    # DAC window switches (circuit trim_dac), beside the summing node's other switches
-    fet $hvn 0.3 0.45 1 sum win_h e
-    fet $hvn 0.3 0.45 1 vcm win_hb e
     row_end
     row_begin switches_p hvp
     fet $hvp 2 0.45 1 vout az_hb sum
@@ -807,10 +811,11 @@ proc dac_rows {} {
 # ---------------------------------------------------------------- the core
 
 if {![info exists env(LAYOUT_NO_MAIN)]} {
+    # the OTA next to the switches, so that the summing node's route stays short
     cap_rows
     switch_rows
-    shifter_rows $shifters
     ota_rows
+    shifter_rows $shifters
     dac_rows
     cellname create cds_core
     build cds_core {col_n col_p vcm vref vout vfb nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl vss}
