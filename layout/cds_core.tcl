@@ -193,7 +193,9 @@ proc cap {top bottom} {
     # top plate strap on TopMetal1 down to a Metal5 island, bottom plate tab on Metal5
     set yb [expr {$by1 - 3.2}]
     set xt [expr {$x0 - 1.6}]
-    set xb [expr {$x0 + 2.2}]
+    # Cs's bottom plate comes down closer to its top plate's stack than Cf's does: the fF
+    # between column line and Cs top plate match those that vout and vfb add across Cf
+    set xb [expr {$x0 + ($top eq "sum" ? 4.2 : -0.1)}]
     set item [dict create cell [dict get $info name] x0 $x0 bbox [dict get $info bbox] \
         terms [list [list down $xt $yb $top] [list down $xb $yb $bottom]] \
         cap [list $xt $xb $yb $by1]]
