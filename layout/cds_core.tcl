@@ -813,11 +813,10 @@ proc dac_rows {} {
 # ---------------------------------------------------------------- the core
 
 if {![info exists env(LAYOUT_NO_MAIN)]} {
-    # the OTA next to the switches, so that the summing node's route stays short
     cap_rows
     switch_rows
-    ota_rows
     shifter_rows $shifters
+    ota_rows
     dac_rows
     cellname create cds_core
     build cds_core {col_n col_p vcm vref vout vfb nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl vss}
