@@ -165,3 +165,41 @@ and trtol 3 at 5.87 us, after 12.8 CPU minutes. At tt the first 1.2 us took 132 
 90 % of it in device evaluation (2,086 MOSFETs in the logic alone), and 78 % of the time
 points lie within 5 ns after a clock edge. Sharper clock edges (0.2 ns) did not reduce the
 points.
+
+Layout of the core: transfer gain at slow_hot
+---------------------------------------------
+
+On the extracted core the settling bench (slow_hot, 23 December 2026) gave settled gains of
+1.001 up and 0.981 down (error_mv 7.27, outside the band of 0.99 to 1.01), against 1.003
+and 0.995 on the schematic. Two causes add up.
+
+The level before each step is taken 0.19 us after fb closes, while vout is still settling
+from that edge (vout goes from about vcm to vref). With the column line held, vout rose a further
+9.6 mV after that instant on the extracted core and 4.1 mV on the schematic (same bench
+with col_n held at 1.6 V, slow_hot). The rest of that transient adds to the up step and is
+taken off the down step, so the up and down gains part by 2.25 times the residual divided by 1 V.
+The extracted loop was slower because the vss shields sat one track (0.5 um) from the
+summing node and Cs_n's plate: 70 fF and 60 fF to vss, which lowered the feedback factor
+from about 0.48 to 0.39.
+
+With the settled level as reference, the extracted gain was 0.993 on both steps (schematic
+1.000): the stray capacitance across Cf exceeded that across Cs_n by about 2.5 fF.
+
+The layout now leaves one free track and one free spine place between the shielded nets and
+their vss shields (sum to vss 44 fF, Cs_n plate to vss 34 fF). The DAC window switch no
+longer sits beside the feedback switch (sum to vfb 0.81 fF to 0.31 fF). Cs units bring their
+bottom plate down next to their top plate's via stack, and Cf units further from it, so the
+strays across Cs and Cf are both about 5 fF. signoff run on the extracted core:
+
+========== ========= ======= ========= ==============
+corner     error_mv  gain up gain down rise after pre
+========== ========= ======= ========= ==============
+slow_cold  0.020     1.0019  0.9959    not run
+slow_hot   0.0024    1.0064  0.9901    7.9 mV
+========== ========= ======= ========= ==============
+
+The rise after the pre-step instant is still 7.9 mV at slow_hot (bench with col_n held), so
+the down gain sits 0.01 % inside the band's edge although, against the settled level, the
+gains are 0.9987 up and 0.9999 down. The margin comes back only
+if vout has settled from the fb edge before the step, that is with a longer wait between fb
+closing and the transfer, or with a faster loop.
