@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth layout column sim test unit signoff pending crossings clean
+.PHONY: all rtl synth layout column power sim test unit signoff pending crossings clean
 
 all: rtl synth layout
 
@@ -38,6 +38,10 @@ doc/cds_core_layout.png: build/layout/cds_core.gds layout/cds_core_png.py
 # main job: the whole column at typical
 column: all
 	signoff sim signoff/alncolumntrim.toml column --corner tt --samples 0
+
+# active power with the logic on transistors at tt, outside CI (about an hour)
+power: all
+	signoff sim long/power.toml power --corner tt --samples 0 --out build/power
 
 # one bench at one corner: make sim BENCH=loop CORNER=slow_hot
 sim: all

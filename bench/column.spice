@@ -59,11 +59,11 @@ xcrail vddl_sw 0 cap_cmim w=18.26u l=18.26u
 .options klu method=gear abstol=1e-10
 .tran 2n {tstop} 0 10n
 .control
-save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) @n.xcol.xcore.xdac.xmu0.nsg13_hv_pmos[ids] @n.xcol.xcore.xdac.xms.nsg13_hv_nmos[ids] i(vvdd) i(vvddl) v(vdd_src) v(vddl_src)
+save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) i(vvdd) i(vvddl) v(vdd_src) v(vddl_src)
 set xtrtol=7
 run
 * power of the column from both supplies, the logic in Icarus drawing none
 let supply_w = -i(vvdd) * v(vdd_src) - i(vvddl) * v(vddl_src)
-wrdata column.dat v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) @n.xcol.xcore.xdac.xmu0.nsg13_hv_pmos[ids] @n.xcol.xcore.xdac.xms.nsg13_hv_nmos[ids] supply_w
+wrdata column.dat v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) supply_w
 .endc
 .end

@@ -48,6 +48,9 @@ rtest test_src test 100
 * pixel with its photodiode; light only during the exposure, 6 fC into the n-well node
 * and 13.5 fC into the p+ node whatever its length
 .include $ROOT/bench/photodiode_dj.spice
+
+* the column is included, not listed, so that the drawn core inside it is simulated as extracted
+.include $ROOT/circuit/column.spice
 vrstn vrst_n 0 2.6
 vrstp vrst_p 0 0.5
 xpd nw pp 0 photodiode_dj
@@ -65,7 +68,6 @@ rselp pix_selp 0 1k
 * estimated wire loads: column lines of a tall array, summing node, output route
 ccoln col_n 0 500f
 ccolp col_p 0 500f
-csum xcol.xcore.sum 0 10f
 cvout_wire vout 0 50f
 
 * estimated routes of the chip's control lines to the column, 20 fF each

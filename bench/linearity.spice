@@ -80,7 +80,6 @@ xcore col_n col_p vcm vref vout vout nb pb pd pdb az fb cn cp win boost c5 c4 c3
 * estimated wire loads and the next ADC
 ccoln col_n 0 500f
 ccolp col_p 0 500f
-csum xcore.sum 0 10f
 cvout_wire vout 0 50f
 xcload vout 0 cap_cmim w=25.8u l=25.8u
 

@@ -66,8 +66,6 @@ xcload vout 0 cap_cmim w=25.8u l=25.8u
 cvout_wire vout 0 50f
 ccoln col_n 0 500f
 ccolp col_p 0 500f
-* summing node, inside the core: its estimate goes once the core is extracted
-csum xcore.sum 0 10f
 
 * The summing island has no DC path in the transfer state. A 1 GOhm return from the far side
 * of the break sets it, so the whole DC loop still runs through the break, and its corner

@@ -76,11 +76,9 @@ rwin win 0 100
 * the core, its feedback return joined to the OTA output as in the column
 xcore col_n col_p vcm vref vout vout nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl 0 cds_core
 
-* estimated wire loads: column lines, summing node, output route
-* The summing node lies inside the core, so its estimate goes once the core is extracted.
+* estimated wire loads: column lines and output route
 ccoln col_n 0 500f
 ccolp col_p 0 500f
-csum xcore.sum 0 10f
 cvout_wire vout 0 50f
 
 * next ADC

@@ -57,9 +57,9 @@ Column operating point not found
 --------------------------------
 
 With en low every CDS switch was open, so the summing node and the capacitor plates floated
-and the operating point was not a number. The output clamps of az, cn and cp are now
-sg13g2_nand2b_1 cells, which close those switches in power-down and give every node a DC
-path.
+and the operating point was not a number. The output clamps of az, cn and cp now hold those
+lines high in power-down, which closes the switches and gives every node a DC path. They
+were sg13g2_nand2b_1 cells at first and are now one hv device each.
 
 Logic reset every clock
 -----------------------

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan of the column was reviewed before design work by reviewers who had no part in it
-and read only the requirements and the plan. A second set of cases came from a later reading
-of the plan and the specification. Each finding below is a failing case that was shown on the
+and read only the requirements and the plan. A second set of cases, L1 to L3, came from a
+later reading of the plan and the specification. Each finding below is a failing case that was shown on the
 plan, with the fix that the design carries and the run that covers it. A run named here that
 has not been made yet is marked as open, and its item stands in signoff/pending.
 
@@ -28,7 +28,7 @@ has not been made yet is marked as open, and its item stands in signoff/pending.
      - About 20 flops and 60 gates on vddl leak 150 to 300 nA at fast_hot, and a running
        clock into them costs about 0.3 uA a flop.
      - blocks powerdown_current
-     - The logic rail is switched off in power-down (see case 12), the clock is gated by
+     - The logic rail is switched off in power-down (see case L1), the clock is gated by
        en in a plain AND, and reset is held until two gated clocks after en rises.
      - powerdown bench at fast_hot with clk running and the logic as kit cells
    * - 3
@@ -55,9 +55,9 @@ has not been made yet is marked as open, and its item stands in signoff/pending.
        carried the sg13_lv latch inputs to about 1.6 V.
      - device stress
      - Outside calibration decisions and the monitor mode the preamplifier input is parked at
-       vcmp and the latch-side plates are clamped to vddl, also in power-down.
-     - comparator bench (plates at vddl under a 1 V input swing); column bench,
-       latch_input_max_v over the row read
+       vcmp and the latch-side plates are clamped to vcm, also in power-down (see case 14).
+     - column bench, latch_input_max_v from enable to the end of the run, a row of the
+       project's configuration at every corner
    * - 7
      - A seed's comparator offset cannot be compared with its calibration across two decks,
        because mismatch draws follow the parse order.
@@ -88,16 +88,17 @@ has not been made yet is marked as open, and its item stands in signoff/pending.
        a row read.
      - power bench (open: the run with the logic on transistors does not finish, see
        signoff/pending); the column bench prints read_uw without the logic
-   * - 12
+   * - L1
      - A ground footer under the logic is shorted on silicon: the kit cells tie their NMOS
        bodies to their VSS rail, whose taps contact the common substrate at vss. In SPICE the
        switched ground floats and hides this.
      - blocks powerdown_current on silicon
      - An sg13_hv NMOS header between vddl and the logic rail vddl_sw, with its gate at 3.3 V
-       from en; the logic ground stays on vss. The output clamps are always-on cells with en
-       as one input, so their unpowered inputs cannot reach the column.
+       from en; the logic ground stays on vss. Each logic output reaches the column through an
+       hv NMOS gated by en at 3.3 V and is held by one hv device while en is low, so the
+       unpowered logic cannot reach the column.
      - powerdown bench; the header is in logic_power
-   * - 13
+   * - L2
      - The p+ reset NMOS has its gate at 0 V. When the n-well pulls p+ below vrst_p, the
        device conducts: at ff, 85 C and W/L = 0.5/0.45 it passes 5 pA at p+ = 0 V and 2.6 nA at
        -0.2 V, against 0.6 pA of photocurrent in a 10 ms exposure. Microsecond benches cannot
@@ -107,10 +108,106 @@ has not been made yet is marked as open, and its item stands in signoff/pending.
        exposure limit must be chosen from it, or the row driver must hold the reset gate
        below 0 V. Figures from a DC sweep of the reset device at ff and 85 C.
      - pending: a bench with real photocurrent and exposure time
-   * - 14
+   * - L3
      - Nothing told the ADC when each junction's output is valid, and a transfer of 1.4 us
        ended before the 1.5 us of specified settling.
      - loses the pixel value
      - The logic gives two strobes, sample_n and sample_p, high from 1.5 us to 1.6 us after
        each transfer step, at least 0.1 us before the OTA resets. Transfers are 20 clocks.
      - column bench reads vout at the falling edge of each strobe
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and waveforms, from six whole-column runs outside CI
+and a profile of the whole-column run. Findings 12 to 19 below are numbered as in that
+reading. Figures are from the schematic unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The p+ read carried an offset of -40 mV (tt) to -57 mV (slow_cold) that the trim
+       cannot reach. In the p+ phase fb closed on the clock edge that opened cn, so through
+       the level shifters' skew Cs_n left the island after Cf's output plate had pulled the
+       summing node down. The column bench took the p+ dark level as vref.
+     - blocks residual_offset_p
+     - Break before make in the p+ phase: cn opens while the amplifier is still in unity
+       gain, az opens a clock later, fb closes a clock after that and cp one more clock
+       later. The column bench makes a dark and a lit read and takes the p+ offset and gain
+       from them: dark_offset_p_mv is 0.63 to 2.65 mV over the four corners and two seeds
+       (tt, nominal: 1.58 mV), read_gain_p 0.968 at tt.
+     - column bench, dark_offset_p_mv, a row of the project's configuration (at most 5 mV,
+       every corner); linearity bench, offset_p_mv (+5.8 mV at tt untrimmed, schematic);
+       tests/logic/sequence_tb.sv, order_violations in CI
+   * - 13
+     - The settling bench compared vout 1.5 us after the step with vout 5 us after it, so
+       with the OTA powered down it reported 0.0545 mV (met) at a transfer gain of -1.2e-5.
+     - makes cds_settling meaningless
+     - The settling bench drives cds_core with its level shifters and DAC, phases at 1.2 V
+       through 100 ohm, and takes each error against vout before the step minus g times the
+       column step, where g is the settled gain held to the band 0.99 to 1.01. With the OTA
+       alone powered down it reads 991.3 mV at slow_hot and 990.6 mV at slow_cold (missed),
+       and the planted ota_tail_width fault reads 211.5 mV and 188.4 mV.
+     - settling bench at both slow corners in CI; the powered-down run was made once outside
+       CI with a temporary copy
+   * - 14
+     - The sg13_lv latch-side plates passed 1.32 V outside the row read: 1.85 V at a
+       calibration decision and 2.30 V at enable (tt), and latch_input_max_v covered only the
+       read.
+     - device stress
+     - caz drives only the plate clamps and resets to clamped, so the plates are held
+       through enable. In each decision the plates are released one clock before the input
+       is selected and clamped again while the latch is still set, and the input is parked a
+       clock after the latch resets. The plates rest at vcm (1.0 V), since vddl is 1.32 V at
+       fast_hot, and the clamps are 2 um wide to hold the latch's reset kick. The highest
+       latch input from enable on is 1.117 V (fast_hot, schematic).
+     - column bench, latch_input_max_v, a row of the project's configuration (at most
+       1.32 V, every corner); tests/logic/sequence_tb.sv
+   * - 15
+     - The bench photodiode had no junction, so with ten times the planned light the n-well
+       integrated to -4.1 V and p+ to +5.2 V.
+     - bench fidelity; the p+ floor could not be judged
+     - Both junctions are the kit's dpantenna diode, 10.0 fF and 8.0 fF at the reset bias,
+       with the cited dark-current fit kept. Under ten times the planned light the n-well
+       stops at -0.70 V (-20 C) and -0.49 V (85 C), and p+ 0.72 V and 0.51 V above the
+       n-well. The reset NMOS's leakage equals the p+ dark current (8.8 fA) at p+ = 0.20 V
+       (ff, 85 C), so with vrst_p = 0.5 V p+ may fall 0.30 V. An exposure rule is not chosen
+       yet (signoff/pending, pixel_p_floor).
+     - pixel bench at the crossings (doc/crossings.rst)
+   * - 16
+     - Active power left out the n-well column load, whose 3 uA flows through the pixel from
+       the bench's own supply.
+     - makes active_power incomplete
+     - The pixel has its own supply source in the column fixture, and the power bench adds
+       its power (pixel_load_uw) to active_uw.
+     - power bench, `make power` (outside CI, see case 19)
+   * - 17
+     - The noise estimate left out the follower and load noise and the kT/C of the switch
+       that returns Cf to vref (about 500 uV against 463 uV printed).
+     - stretch row read low
+     - The noise bench adds the pixel followers, column loads and bias in both phases, and
+       the noise at Cf's output plate in the sampling phase. It reads 459 uV at tt and
+       547 uV at slow_hot, still as an estimate.
+     - noise bench at every corner
+   * - 18
+     - The loop bench was a hand copy of cds_amp's switches and capacitors, blind to a change
+       in cds_amp or to the drawn core.
+     - makes loop_stability blind to the layout
+     - The core brings the OTA output (vout) and the feedback switch's far side (vfb) out as
+       two ports, joined in the column. The loop bench holds cds_core in its transfer state
+       through its 1.2 V phases and breaks the loop between them: 86.2 deg at fast_hot,
+       87.1 deg at tt.
+     - loop bench at every corner
+   * - 19
+     - CI used 287 CPU minutes, and the power bench with the logic on transistors did not
+       finish.
+     - blocks every later landing
+     - FIX_19
+     - COVER_19

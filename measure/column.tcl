@@ -2,10 +2,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 set names {en ready clatch cmp vout vcmp vref az cp sample_n sample_p nw pp vddl code5 code4 code3 code2 code1 code0
-    win row_start lp lm unit sink supply_w}
-
-# fingers of the DAC's fixed sink
-set sink_fingers 32
+    win row_start lp lm supply_w}
 
 proc column_figures {table} {
     set t [measure::column $table time]
@@ -59,15 +56,6 @@ proc column_figures {table} {
     if {$lsb == 0} { error "the output does not move with the code" }
     measure::print lsb_mv [expr {$lsb * 1e3}]
     measure::print final_code [lindex $codes end]
-
-    # DAC unit (bit 0) and sink (per finger) currents over the first window
-    set window_open [lindex [measure::crossings $t $win $half rise] 0]
-    set window_close [lindex [measure::crossings $t $win $half fall] 0]
-    if {$window_open eq "" || $window_close eq ""} { error "no DAC window" }
-    set unit_now [lmap value $unit {expr {abs($value)}}]
-    set sink_now [lmap value $sink {expr {abs($value) / $::sink_fingers}}]
-    measure::print dac_unit_na [expr {[measure::average $t $unit_now $window_open $window_close] * 1e9}]
-    measure::print dac_sink_na [expr {[measure::average $t $sink_now $window_open $window_close] * 1e9}]
 
     set vref_value [measure::at $t $vref $t_ready]
     set first [lindex $calibration 0]

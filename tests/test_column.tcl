@@ -10,8 +10,6 @@ proc synthetic_column {offset lsb threshold gain_n gain_p offset_p {dark_p 0.002
     set vddl 1.2
     set vref 1.4
     set t_en 0.5e-6
-    set unit_a 3.1e-9
-    set sink_a [expr {32 * 2.9e-9}]
 
     # calibration cycles, 2.6 us apart, strobe at the end of each
     set code 32
@@ -29,7 +27,6 @@ proc synthetic_column {offset lsb threshold gain_n gain_p offset_p {dark_p 0.002
     set t_ready [expr {[lindex $strobes end 0] + 100e-9}]
     set vout_final [lindex $strobes end 2]
     set final_code [lindex $strobes end 1]
-    set t_window [expr {5e-6 - 1.1e-6}]
 
     # dark read, then lit read, 5 us apart: node levels at sampling and after the reset
     set reads {}
@@ -100,9 +97,6 @@ proc synthetic_column {offset lsb threshold gain_n gain_p offset_p {dark_p 0.002
             set open [expr {[lindex $strobe 0] - 1.1e-6}]
             if {$t >= $open && $t < $open + 100e-9} { set win $vddl }
         }
-        set in_first [expr {$t >= $t_window - 50e-9 && $t < $t_window + 150e-9}]
-        set unit [expr {$in_first ? -$unit_a : -0.2e-9}]
-        set sink [expr {$in_first ? $sink_a : 2 * $sink_a}]
         set lp [expr {$t < $t_en - 20e-9 ? 1.5 : 1.0}]
         set lm $lp
         if {abs($t - 8e-6) < 5e-9} { set lp $lp_peak }
@@ -114,7 +108,7 @@ proc synthetic_column {offset lsb threshold gain_n gain_p offset_p {dark_p 0.002
         # 150 uW while reading the lit row, 400 uW elsewhere
         set lit [lindex $reads 1]
         set supply [expr {$t >= [dict get $lit t_read] - 300e-9 && $t < [dict get $lit t_sp] ? 150e-6 : 400e-6}]
-        lappend row $win $row_start $lp $lm $unit $sink $supply
+        lappend row $win $row_start $lp $lm $supply
         lappend rows $row
     }
     set table [dict create names [linsert $::names 0 time] rows $rows]
@@ -155,8 +149,6 @@ check_near "p+ gain" [dict get $figures read_gain_p] 0.90 0.002
 check_near "smaller gain, p+ smaller" [dict get $figures read_gain_min] 0.90 0.002
 check_near "p+ node step" [dict get $figures pp_step_v] 0.498 0.001
 check_near "p+ dark offset, dark step taken out" [dict get $figures dark_offset_p_mv] 3.2 0.05
-check_near "DAC unit current" [dict get $figures dac_unit_na] 3.1 0.05
-check_near "DAC sink current per finger" [dict get $figures dac_sink_na] 2.9 0.05
 check_near "latch input, lm higher" [dict get $figures latch_input_max_v] 1.1 0.001
 check_near "power over the lit read" [dict get $figures read_uw] 150.0 1.0
 
