@@ -29,7 +29,12 @@ build/layout/cds_core.gds: layout/cds_core.tcl
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
 
-layout: build/layout/cds_core.gds
+# its extraction with parallel fingers merged, which the benches of the column simulate
+build/extracted/cds_core_merged.spice: build/layout/cds_core.gds flow/merge_fingers.tcl signoff/cds_core.toml
+	signoff extract signoff/cds_core.toml cds_core
+	tclsh flow/merge_fingers.tcl build/extracted/cds_core.spice $@
+
+layout: build/layout/cds_core.gds build/extracted/cds_core_merged.spice
 
 # picture of the drawn core
 doc/cds_core_layout.png: build/layout/cds_core.gds layout/cds_core_png.py
