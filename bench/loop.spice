@@ -67,11 +67,13 @@ cvout_wire vout 0 50f
 ccoln col_n 0 500f
 ccolp col_p 0 500f
 
-* The summing island has no DC path in the transfer state. A 1 GOhm return from the far side
+* The summing island has no DC path in the transfer state. A 10 MOhm return from the far side
 * of the break sets it, so the whole DC loop still runs through the break, and its corner
-* (about 0.5 kHz on 300 fF) lies far below the band. vsh sets the output level:
+* (about 50 kHz on 300 fF) lies two decades below the crossover. vsh sets the output level:
 * the island sits at vcm, so vout = vcm - vsh.
-rdc vsh_n xcore.sum 1e9 noisy=0
+* With 1 GOhm the extracted core's island leakage (about 1.3 nA at fast_hot with vout at
+* 2.4 V) pulled the output 1.3 V off its level.
+rdc vsh_n xcore.sum 1e7 noisy=0
 vsh vsh_n vfb dc -0.4
 
 .control

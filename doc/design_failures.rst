@@ -156,15 +156,17 @@ Power bench stopped at clock edges
 ----------------------------------
 
 With the synthesised logic on transistors, the power bench stopped with "timestep too small,
-trouble with node vdd" at the truncation tolerance ngspice uses without XSPICE devices (7),
-at 0.62 us, the first clock edge after enable. KLU, 100 pF of supply decoupling on vdd and
-vddl, gmin, vntol, itl4, maxord 2, reltol 1e-3 and method=trap each left it stopping between
-0.52 us and 1.3 us. Only a looser absolute current tolerance (abstol 100 pA, against uA
-supply currents) got past that edge. With it, trtol 7 stopped at 1.57 us, trtol 5 at 1.97 us
-and trtol 3 at 5.87 us, after 12.8 CPU minutes. At tt the first 1.2 us took 132 s, about
-90 % of it in device evaluation (2,086 MOSFETs in the logic alone), and 78 % of the time
-points lie within 5 ns after a clock edge. Sharper clock edges (0.2 ns) did not reduce the
-points.
+trouble with node vdd" at 0.62 us, the second gated clock edge after enable, where the
+synchroniser releases the logic. KLU, 100 pF of supply decoupling, gmin, vntol, itl4,
+maxord 2, reltol 1e-3 and method=trap each left it stopping between 0.52 us and 1.3 us, and
+a looser abstol with trtol 3 only moved the stop to 5.87 us. With ngspice's debug output the
+message turned out to follow a NaN in the solution: a step of 0.6 ns across the clock edge
+let Newton run away in the master latches of seven dfrbpq flops (19 to 33 V on their inner
+node), and PSP103 then returned NaN. The kit's PSP103 has no voltage limiting, so ngspice
+cannot damp such a step. The bench now places breakpoints every 0.25 ns over each clock
+edge with isolated pulse sources, so no step across an edge is longer than that, and keeps
+ngspice's default tolerances. A full run at tt then took 57 CPU minutes, about 90 % of it in
+device evaluation.
 
 Layout of the core: transfer gain at slow_hot
 ---------------------------------------------

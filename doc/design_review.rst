@@ -3,9 +3,10 @@ Design review
 
 The plan of the column was reviewed before design work by reviewers who had no part in it
 and read only the requirements and the plan. A second set of cases, L1 to L3, came from a
-later reading of the plan and the specification. Each finding below is a failing case that was shown on the
-plan, with the fix that the design carries and the run that covers it. A run named here that
-has not been made yet is marked as open, and its item stands in signoff/pending.
+later reading of the plan and the specification. Each finding below is a failing case that
+was shown on the plan, with the fix that the design carries and the run that covers it. A
+run named here that has not been made yet is marked as open, and its item stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +154,9 @@ reading. Figures are from the schematic unless a row says otherwise.
      - The settling bench drives cds_core with its level shifters and DAC, phases at 1.2 V
        through 100 ohm, and takes each error against vout before the step minus g times the
        column step, where g is the settled gain held to the band 0.99 to 1.01. With the OTA
-       alone powered down it reads 991.3 mV at slow_hot and 990.6 mV at slow_cold (missed),
-       and the planted ota_tail_width fault reads 211.5 mV and 188.4 mV.
+       alone powered down it read 991.3 mV at slow_hot and 990.6 mV at slow_cold (schematic
+       core, missed). The planted ota_tail_width fault, drawn in the schematic and the layout
+       alike, reads 217.2 mV and 189.5 mV on the extracted core.
      - settling bench at both slow corners in CI; the powered-down run was made once outside
        CI with a temporary copy
    * - 14
@@ -209,5 +211,12 @@ reading. Figures are from the schematic unless a row says otherwise.
      - CI used 287 CPU minutes, and the power bench with the logic on transistors did not
        finish.
      - blocks every later landing
-     - FIX_19
-     - COVER_19
+     - The whole-column bench has 424 MOSFETs instead of 602 (one hv pass and one hold
+       device per logic output in place of always-on cells, resistors in place of the 20
+       boundary buffers), KLU, gear at xtrtol 7, and a record of 37.75 us that holds two
+       reads: 7.1 CPU minutes at tt on the schematic (doc/run_time.rst), 7.4 on the
+       extracted core with its parallel fingers merged. The power bench no longer stops at
+       clock edges: PSP103 has no Newton limiting, so breakpoints every 0.25 ns across each
+       clock edge keep the steps short there (doc/design_failures.rst). It still needs about
+       an hour of CPU, so it runs outside CI.
+     - CI log; README; `make power` for active_power

@@ -261,3 +261,25 @@ Each corner was run as ``signoff sim signoff/alncolumntrim.toml column --corner 
 ``make column`` itself, timed once more on the shared machine afterwards, used 7.6 CPU
 minutes (454 s), so the margin to 8 minutes is small and depends on the host. Twelve
 whole-column runs now take about 88 CPU minutes in CI, against about 250 before.
+
+The extracted core
+------------------
+
+Once the core was drawn, the benches simulate its extraction. Magic extracts every finger as
+a device of its own, 661 MOSFETs against about 250 instances in the schematic, and with that
+netlist the whole-column run at tt took 15.0 CPU minutes. flow/merge_fingers.tcl merges
+fingers that share their four nets, length and finger width into one multi-finger device and
+drops devices whose terminals all sit on one net, which leaves 199 devices and every one of
+the 1,602 parasitic capacitors. With the merged netlist the same run took 7.4 CPU minutes
+(commit 32b9468, tt, nominal). A merged device draws one mismatch sample for all its fingers,
+with the spread of their summed area, as a multi-finger device of the schematic does.
+
+The power bench
+---------------
+
+The power bench simulates the column with the synthesised logic on transistors (2,086 MOSFETs
+in the logic) from enable through a row read. Its clock edges need breakpoints every 0.25 ns
+to keep ngspice from stopping (doc/design_failures.rst), and then it takes about 190 time
+points a clock period. A full run at tt took 57 CPU minutes (3,396 s, 67,590 time points)
+on the column as it was before the output clamps changed, so the bench runs outside CI as
+``make power``.

@@ -10,7 +10,7 @@ without a frame store.
 
 ```
  bench: photodiode + pixel                 column (this IP)
- +--------------+ col_n  +-----------+  +---------------------- cds_core ---------------+
+ +--------------+ col_n  +-----------+  +------------- cds_core (drawn, extracted) -----+
  | pixel_dj     +------->|column_load|->| Cs_n +        +-- Cf --+                      |
  | n-well: PMOS |        | sink      |  |      +- sum --+  OTA   +--> vout --> 1 pF (ADC)|
  | rst, NMOS SF | col_p  | source    |->| Cs_p +   ^    +--------+    |                 |
@@ -21,35 +21,22 @@ without a frame store.
    +------------ rst_req, cal <-- column_logic (SV) <-+  clk 10 MHz, en, rst_n, row_start
 ```
 
+The core (the CDS amplifier with its OTA, the trim DAC and the twelve level shifters) is
+drawn by layout/cds_core.tcl on the kit's device generators in Magic: 165,000 um2, about
+240 um by 690 um, DRC clean in the kit's KLayout deck and matched by LVS. Its sampling and
+feedback capacitors are unit cap_cmim cells in one common-centroid block inside a ring of
+dummies, the OTA input pair is interdigitated ABBA with dummies, and the DAC's unit and sink
+fingers sit in common-centroid arrays with dummy rings. Every bench that uses the core
+simulates its extraction (capacitance only). The picture is doc/cds_core_layout.png.
+
 ## Results
 
-Figures of the whole column come from transistor-level schematics in ngspice (no layout is
-drawn yet), with the logic in Icarus through d_cosim, or as synthesised sg13g2_stdcell cells
-in the power benches. `signoff run signoff/alncolumntrim.toml` prints them all.
+Figures of the whole column come from ngspice with the core extracted from its layout and
+every other block as a transistor-level schematic, with the logic in Icarus through d_cosim.
+`signoff run signoff/alncolumntrim.toml` prints them all, and `signoff run
+signoff/cds_core.toml` checks the drawn core alone.
 
-All figures are from the CI run of commit 7e90d40 (`.ci/run` on a clean clone, 8 cores),
-which ended SIGNOFF OPEN. "Worst" is the worst value over the corners and mismatch samples
-that the row names. Every figure comes from the schematic.
-
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| function_typical | at least 0.7 V/V | 0.843 V/V | tt | column |
-| function_corners | at least 0.7 V/V | 0.823 V/V | slow_hot | column |
-| ready_time | at most 25 us | 22.32 us | every corner | column |
-| calibration_loop | at most 1.5 LSB | 0.971 LSB | slow_cold, sample 2 of 2 | column |
-| active_power | at most 250 uW | not measured | tt | power (pending) |
-| cds_settling | at most 1 mV | 0.0133 mV | slow_hot | settling |
-| nonlinearity_n | at most 1 % | 0.197 % | slow_hot | linearity |
-| nonlinearity_p | at most 1 % | 0.271 % | slow_hot | linearity |
-| powerdown_current | at most 200 nA | 196.6 nA | fast_hot | powerdown |
-| noise (stretch, estimate) | at most 600 uV | 463 uV | slow_hot | noise |
-| loop_stability | at least 60 deg | 85.3 deg | fast_hot | loop |
-| logic_reset | 0 unknown outputs | 0 | Icarus | logic |
-
-The power bench, with the synthesised logic on transistors, did not finish in its 30 minutes.
-Without the logic, the column bench reads 107.5 uW from both supplies over the row read at tt
-(read_uw), 119.9 uW at fast_hot. The residual offset rows and the model's agreement wait for
-the model, and the logic's bench and slack rows for the logic's flow.
+CI_RESULTS
 
 Rows that are not met, and every part not built yet, stand in signoff/pending with their
 reason.
@@ -57,10 +44,10 @@ reason.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace, and ngspice 45, Icarus
-Verilog, Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` judges
-every row of the specification over the corners and mismatch seeds; its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is listed in signoff/pending.
+Verilog, Yosys with read_slang, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff run` judges every row of the specification over the corners and mismatch seeds; its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending.
 
 ## Use
 
@@ -68,26 +55,33 @@ Two commands do all the set-up on a fresh machine with the tools above:
 
 | Command | What it does |
 |---|---|
-| `make column` | builds the logic and runs the whole column at tt: enable, calibration, ready, a row read of both junctions and the comparator monitor, and prints its figures |
+| `make column` | builds the logic and the core's layout and runs the whole column at tt: enable, calibration, the comparator monitor, a dark and a lit row read of both junctions, and prints its figures |
 | `make test` | what CI runs: builds everything from source, runs the measurement tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`make sim BENCH=loop CORNER=slow_hot` runs one bench at one corner.
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make sim BENCH=loop CORNER=slow_hot` | one bench at one corner |
+| `make layout` | the core's GDS from its script, its extraction and the extraction with parallel fingers merged |
+| `make power` | active power with the synthesised logic on transistors at tt (about an hour, outside CI) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.rst (outside CI) |
 
 ## Run times
 
-One whole-column run at tt (`make column`) takes about 21 minutes of CPU time. CI, with twelve
-whole-column runs, the power bench's 30 minutes and the short benches, took 52 minutes on
-8 cores and 287 CPU minutes in all, so about 2 hours 25 minutes are expected on 2 cores.
+CI_TIMES
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block: pixel_dj, column_load, column_bias, ota_fc, cds_amp, trim_dac, level_shifter, cds_core, comparator, logic_power, column |
+| layout/ | the Magic script that draws cds_core, and the script of its picture |
 | rtl/column_logic.sv | start-up wait, calibration, row read and comparator monitor sequencer with the SAR register |
-| flow/synth.tcl | Yosys synthesis to sg13g2_stdcell and the SPICE netlist of the logic |
+| flow/ | Yosys synthesis of the logic to sg13g2_stdcell cells, and the merge of the core's extracted fingers |
 | bench/ | ngspice decks: column, power, powerdown, settling, linearity, noise, loop, and block benches |
 | measure/ | Tcl post scripts that take figures from the waveforms |
-| tests/ | tests of the measurements, the logic reset test and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the notes on design failures |
+| tests/ | tests of the measurements, the logic's reset and switch-order tests and the planted faults |
+| signoff/ | the sign-off configurations (the column, the drawn core), the locked limits and the pending list |
+| long/, crossings/ | configurations of the power run and the crossings, which CI does not run |
+| doc/ | the design review, the design failures, the run times, the crossings and the layout picture |
