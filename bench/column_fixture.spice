@@ -1,19 +1,23 @@
 * Shared part of the whole-column benches: supplies, references, inputs, pixel, row driver, loads.
 * The deck sets ten, tmon, tramp, tramp_end, texp, texp_end and tread, and adds the logic.
 
+* Every supply ramps up from 0 V in the first 20 ns. The operating point of the powered-down
+* column failed to converge for one mismatch draw of the extracted core (tt, seed 2), while
+* one at 0 V is trivial, so each run starts with a power-up.
+
 * column supplies through their source resistance
-vvdd vdd_src 0 {vdd}
+vvdd vdd_src 0 pwl(0 0 20n {vdd})
 rvdd vdd_src vdd 1
-vvddl vddl_src 0 {vddl}
+vvddl vddl_src 0 pwl(0 0 20n {vddl})
 rvddl vddl_src vddl 1
 
 * bench supplies of the row driver, apart so they stay out of the column's current
-vvdd_bench vdd_bench 0 {vdd}
-vvddl_bench vddl_bench 0 {vddl}
+vvdd_bench vdd_bench 0 pwl(0 0 20n {vdd})
+vvddl_bench vddl_bench 0 pwl(0 0 20n {vddl})
 
 * pixel supply on its own source: the n-well follower carries the column sink's current,
 * which the power figures count
-vvdd_pix vdd_pix 0 {vdd}
+vvdd_pix vdd_pix 0 pwl(0 0 20n {vdd})
 
 * references through their source impedance
 vvref vref_src 0 1.4
@@ -36,7 +40,7 @@ vclk clk_src 0 pulse(0 {vddl} 20n 2n 2n 48n 100n)
 rclk clk_src clk 100
 ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vddl})
 ren en_src en 100
-vrst rst_src 0 {vddl}
+vrst rst_src 0 pwl(0 0 20n {vddl})
 rrst rst_src rst_n 100
 * a dark read at tread, and a read of the exposure as it ends
 vrow row_src 0 pwl(0 0 {tread} 0 {tread+2n} {vddl} {tread+100n} {vddl} {tread+102n} 0
