@@ -205,3 +205,21 @@ the down gain sits 0.01 % inside the band's edge although, against the settled l
 gains are 0.9987 up and 0.9999 down. The margin comes back only
 if vout has settled from the fb edge before the step, that is with a longer wait between fb
 closing and the transfer, or with a faster loop.
+
+Column operating point lost with the extracted core
+---------------------------------------------------
+
+With the core's extraction in the whole-column bench, the second mismatch sample at tt found
+no operating point: gmin and source stepping failed, and ngspice's transient fallback
+stopped with timestep too small (with KLU it also reported a singular matrix inside a level
+shifter's pull-down). The same deck without KLU or with a larger gmin failed as well. The
+column fixture now ramps every supply up from 0 V in 20 ns, whose operating point is trivial,
+so each run starts with a power-up of the powered-down column before enable at 0.1 us.
+
+Loop bench output off its level at fast_hot
+-------------------------------------------
+
+On the extracted core the loop bench at fast_hot found the output at 1.11 V where it should
+sit at 2.4 V. The summing island leaks about 1.3 nA there, and the 1 GOhm return that sets
+the island's DC level turned that into 1.3 V. The return is now 10 MOhm, whose corner with
+300 fF (about 50 kHz) still lies two decades below the 4 MHz crossover.
