@@ -36,7 +36,22 @@ every other block as a transistor-level schematic, with the logic in Icarus thro
 `signoff run signoff/alncolumntrim.toml` prints them all, and `signoff run
 signoff/cds_core.toml` checks the drawn core alone.
 
-CI_RESULTS
+All figures are from the CI run of commit CI_COMMIT (`.ci/run` on a clean clone with an empty
+HOME, 8 cores), which ended SIGNOFF OPEN. "Worst" is the worst value over the corners and
+mismatch samples that the row names. "Extracted" means the core came from its layout and
+every other block from its schematic; the logic rows are Icarus runs of the RTL.
+
+| Row | Limit | Worst | Where | Source | Bench |
+|---|---|---|---|---|---|
+ROWS
+
+active_power is not run in CI, because the power bench with the synthesised logic on
+transistors needs about an hour of CPU. `make power` at commit 52597a2 (tt, extracted core)
+gave 130.6 uW from both supplies over the row read, 12.6 uW of it from vddl and 10.3 uW for
+the n-well column load drawn through the pixel. The residual offset rows and the model's
+agreement wait for the model, and the logic's bench and slack rows for the logic's flow.
+The drawn core alone (`signoff run signoff/cds_core.toml`) has zero DRC errors, an LVS match
+and its settling row CORE_SETTLING.
 
 Rows that are not met, and every part not built yet, stand in signoff/pending with their
 reason.
