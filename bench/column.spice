@@ -56,17 +56,6 @@ xcrail vddl_sw 0 cap_cmim w=18.26u l=18.26u
 * XSPICE devices. Gear, because trapezoidal integration at this tolerance stopped at a latch
 * strobe at slow_cold with timestep too small. abstol 1e-10, because the power bench on the
 * same fixture stopped at the first gated clock edge at this tolerance without it.
-* breakpoints over every clock edge
-* PSP103 has no Newton limiting, so a long step across a clock edge can let Newton diverge and
-* the run stop with timestep too small (seen at slow_hot, seed 1, 25.3 us). After each
-* breakpoint ngspice takes a tenth of the gap, so no step over an edge exceeds 0.25 ns.
-* Isolated sources, they drive nothing.
-vbreak_edge break_edge 0 pulse(0 1 20n 0.5n 0.5n 0.5n 50n)
-rbreak_edge break_edge 0 1meg
-vbreak_late break_late 0 pulse(0 1 20.25n 0.5n 0.5n 0.5n 50n)
-rbreak_late break_late 0 1meg
-vbreak_after break_after 0 pulse(0 1 22n 1n 2n 1n 50n)
-rbreak_after break_after 0 1meg
 
 .options klu method=gear abstol=1e-10
 .tran 2n {tstop} 0 10n

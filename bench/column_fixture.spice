@@ -38,6 +38,13 @@ riref iref_src iref 1k
 * clock, enable, reset, row start and test: 1.2 V, 2 ns edges, 100 ohm
 vclk clk_src 0 pulse(0 {vddl} 20n 2n 2n 48n 100n)
 rclk clk_src clk 100
+
+* breakpoints over every clock edge
+* PSP103 has no Newton limiting, so a long step across a clock edge can let Newton diverge and
+* the run stop with timestep too small. After each breakpoint ngspice takes a tenth of the
+* gap, so no step over an edge exceeds 0.5 ns. Isolated source, it drives nothing.
+vbreak_edge break_edge 0 pulse(0 1 20n 0.5n 0.5n 0.5n 50n)
+rbreak_edge break_edge 0 1meg
 ven en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vddl})
 ren en_src en 100
 vrst rst_src 0 pwl(0 0 20n {vddl})
@@ -69,7 +76,7 @@ xrowls row_reset pix_rstp pix_rstn vddl_bench vdd_bench 0 level_shifter
 rseln pix_seln vdd_bench 1k
 rselp pix_selp 0 1k
 
-* estimated wire loads: column lines of a tall array, summing node, output route
+* estimated wire loads: column lines of a tall array, output route
 ccoln col_n 0 500f
 ccolp col_p 0 500f
 cvout_wire vout 0 50f

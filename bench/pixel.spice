@@ -4,7 +4,9 @@ pixel follower linearity over a 1 V swing, and the junction clamps under bright 
 * Then the nodes are reset to 2.6 V and 0.5 V and exposed twice with ten times the light
 * that the column bench plans (2 nA n-well, 4.5 nA p+): first p+ light alone, which drives
 * p+ up into the p+/n-well junction, then both, which drive the n-well down into the
-* n-well/p-substrate junction and p+ with it.
+* n-well/p-substrate junction and p+ with it. A last exposure at the planned n-well light
+* with no p+ light, as from deep-absorbed light, pulls p+ down with the n-well through the
+* p+/n-well capacitance; it gives the n-well swing at which p+ reaches pp_floor_v.
 * A second pixel, its reset and select off, gives the p+ level at which the reset's leakage
 * reaches the p+ dark current of the cited fit (pp_floor_v), from a DC sweep of p+.
 
@@ -26,10 +28,12 @@ xload col_n col_p nb pb pd pdb vdd 0 column_load
 xcwn col_n 0 cap_cmim w=11.55u l=11.55u
 xcwp col_p 0 cap_cmim w=11.55u l=11.55u
 
-* row driver: resets on except during the two exposures, row selected
-vrstn rstn_src 0 pwl(0 0 11.5u 0 11.502u {vdd} 14u {vdd} 14.002u 0 14.5u 0 14.502u {vdd})
+* row driver: resets on except during the three exposures, row selected
+vrstn rstn_src 0 pwl(0 0 11.5u 0 11.502u {vdd} 14u {vdd} 14.002u 0 14.5u 0 14.502u {vdd}
++ 17.1u {vdd} 17.102u 0 17.5u 0 17.502u {vdd})
 rrstn rstn_src rstn_g 1k
-vrstp rstp_src 0 pwl(0 {vdd} 11.5u {vdd} 11.502u 0 14u 0 14.002u {vdd} 14.5u {vdd} 14.502u 0)
+vrstp rstp_src 0 pwl(0 {vdd} 11.5u {vdd} 11.502u 0 14u 0 14.002u {vdd} 14.5u {vdd} 14.502u 0
++ 17.1u 0 17.102u {vdd} 17.5u {vdd} 17.502u 0)
 rrstp rstp_src rstp_g 1k
 vseln seln_src 0 {vdd}
 rseln seln_src seln_g 1k
@@ -48,9 +52,9 @@ rlvp lvp vrst_p 1k
 
 xpd nw pp 0 photodiode_dj iph_n=0 iph_p=0
 
-* bright light, ten times the plan, 10 ns edges
-ilight_n nw 0 pwl(0 0 14.6u 0 14.61u 20n 17u 20n)
-ilight_p nw pp pwl(0 0 11.6u 0 11.61u 45n 13.9u 45n 13.91u 0 14.6u 0 14.61u 45n 17u 45n)
+* bright light, ten times the plan, 10 ns edges, then the planned n-well light alone
+ilight_n nw 0 pwl(0 0 14.6u 0 14.61u 20n 17u 20n 17.01u 0 17.6u 0 17.61u 2n 20.6u 2n)
+ilight_p nw pp pwl(0 0 11.6u 0 11.61u 45n 13.9u 45n 13.91u 0 14.6u 0 14.61u 45n 17u 45n 17.01u 0)
 xdut nw pp col_n col_p vrst_n vrst_p rstn_g rstp_g seln_g selp_g vdd 0 pixel_dj
 
 * p+ floor: a second pixel, p+ swept with its reset off, reset current through its own source
@@ -68,8 +72,9 @@ rdark_p dark_p 0 1e9
 
 .control
 save v(nw) v(pp) v(col_n) v(col_p) i(vfloor_rst) v(dark_p)
-tran 5n 17u
+tran 5n 20.6u
 linearize v(nw) v(pp) v(col_n) v(col_p)
+set tranplot = $curplot
 
 * one sample near the end of each level
 let xn = vector(11)
@@ -133,6 +138,24 @@ meas dc reset_leak_017_fa find leak_fa at=0.17
 meas dc reset_leak_0_fa find leak_fa at=0
 meas dc pp_floor_v when leak_fa=$&dark_p_fa cross=last
 echo "p_dark_fa = $&dark_p_fa"
+
+* n-well swing under deep light that takes p+ down to its floor
+set pp_floor = $&pp_floor_v
+setplot $tranplot
+meas tran nw_deep_start find v(nw) at=17.58u
+meas tran pp_deep_start find v(pp) at=17.58u
+meas tran nw_deep_1us find v(nw) at=18.6u
+meas tran pp_deep_1us find v(pp) at=18.6u
+let pp_per_nw = (pp_deep_start - pp_deep_1us) / (nw_deep_start - nw_deep_1us)
+* when cold, the aA dark current is below the leakage at the reset level itself
+let nw_swing_floor_v = 0
+if $pp_floor < pp_deep_start
+  meas tran nw_at_floor find v(nw) when v(pp)=$pp_floor td=17.6u fall=1
+  let nw_swing_floor_v = nw_deep_start - nw_at_floor
+end
+echo "pp_per_nw = $&pp_per_nw"
+echo "nw_swing_floor_v = $&nw_swing_floor_v"
+
 .endc
 
 .end

@@ -21,17 +21,12 @@ xlogic clk_g rstn_g row_start test cmp l_ready l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_r
 cdec_vdd vdd 0 100p
 cdec_vddl vddl 0 100p
 
-* breakpoints over every clock edge
-* PSP103 has no Newton limiting. A step of 0.6 ns across a clock edge let Newton diverge in the
-* logic's latches, the model returned NaN and the run stopped with timestep too small, naming
-* a node (vdd) where it did not start. After each breakpoint ngspice takes a tenth of the gap,
-* so no step over an edge exceeds its 0.25 ns gap. Isolated sources, they drive nothing.
-vbreak_edge break_edge 0 pulse(0 1 20n 0.5n 0.5n 0.5n 50n)
-rbreak_edge break_edge 0 1meg
+* breakpoints halfway between the fixture's, so no step over a clock edge exceeds 0.25 ns
+* A step of 0.6 ns across a clock edge let Newton diverge in the logic's latches, the model
+* returned NaN and the run stopped with timestep too small, naming a node (vdd) where it did
+* not start. Isolated source, it drives nothing.
 vbreak_late break_late 0 pulse(0 1 20.25n 0.5n 0.5n 0.5n 50n)
 rbreak_late break_late 0 1meg
-vbreak_after break_after 0 pulse(0 1 22n 1n 2n 1n 50n)
-rbreak_after break_after 0 1meg
 
 * KLU for the 10,000 equations of the logic on transistors
 .options klu

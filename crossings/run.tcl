@@ -12,7 +12,7 @@ set benches {
     level_shifter level_shifter {delay_ns leak_na}
     comparator comparator {offset_mv decision_ns latch_in_max_v}
     dac trim_dac {lsb_mv unit_err_window_pct sink_err_window_pct dnl_mid_lsb}
-    pixel pixel_dj {inl_n_pct inl_p_pct nw_low_v pp_over_nw_v pp_floor_v}
+    pixel pixel_dj {inl_n_pct inl_p_pct nw_low_v pp_over_nw_v pp_floor_v nw_swing_floor_v}
     settling cds_core {error_mv settled_gain_up settled_gain_down}
     loop cds_core {phase_margin_deg loop_unity_mhz}
     noise cds_amp {output_uv}
@@ -105,8 +105,8 @@ puts $fh "fast transistors with the highest supplies and fast passives. The spec
 puts $fh "(3.0 to 3.6 V and 1.08 to 1.32 V, -20 to 85 C) also allow fast transistors at the lowest"
 puts $fh "supplies and either process with the other passives, so each block's shortest bench runs"
 puts $fh "once at the crossings below, outside CI, with ``make crossings``. Slow and cold is a locked"
-puts $fh "corner too, but the pixel, level shifter, comparator and DAC benches run in no CI"
-puts $fh "configuration, so it is repeated here. The configuration is crossings/crossings.toml. Its"
+puts $fh "corner too, but the level shifter, comparator and DAC benches run in no CI configuration,"
+puts $fh "so it is repeated here. The configuration is crossings/crossings.toml. Its"
 puts $fh "rows carry the specification's limits where a bench prints a figure that the specification"
 puts $fh "bounds, and the plan's figures for the blocks otherwise, which gate nothing in CI."
 puts $fh ""
@@ -134,7 +134,8 @@ puts $fh ""
 puts $fh "Results"
 puts $fh "-------"
 puts $fh ""
-puts $fh "Every figure is from the schematic (estimated wire loads, no extraction), made by"
+puts $fh "The core (cds_core) is simulated as its merged extraction and every other block as its"
+puts $fh "schematic with estimated wire loads. Every figure was made by"
 puts $fh "``signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0`` at commit"
 puts $fh "$commit on $date. The last column is the run's CPU time."
 puts $fh ""

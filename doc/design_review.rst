@@ -105,10 +105,15 @@ signoff/pending.
        -0.2 V, against 0.6 pA of photocurrent in a 10 ms exposure. Microsecond benches cannot
        see it.
      - corrupts both junctions' signal
-     - Open. The floor of p+ is about +0.17 V (leakage 10 % of 0.6 pA), so vrst_p and the
-       exposure limit must be chosen from it, or the row driver must hold the reset gate
-       below 0 V. Figures from a DC sweep of the reset device at ff and 85 C.
-     - pending: a bench with real photocurrent and exposure time
+     - The reset's leakage reaches the p+ dark current of the cited fit (8.8 fA) at p+ =
+       0.20 V (ff, 85 C). vrst_p stays 0.5 V, which the p+ path's headroom sets (case 4), and
+       p+ starts at 0.43 V once the reset has released its charge. An exposure must end before
+       p+ falls below 0.20 V. Light absorbed in the p+ junction raises p+, so the limit binds
+       under light absorbed deep, in the n-well/p-substrate junction. Under such light alone
+       p+ follows the n-well down at 0.90 V/V, and the n-well may swing 0.26 V before p+
+       reaches the floor (ff, 85 C). When cold the dark current is aA and the leakage at the
+       reset level already exceeds it, so the bench prints a swing of 0 V there.
+     - pixel bench at every corner (pp_floor_v, pp_per_nw, nw_swing_floor_v)
    * - L3
      - Nothing told the ADC when each junction's output is valid, and a transfer of 1.4 us
        ended before the 1.5 us of specified settling.
@@ -180,9 +185,8 @@ reading. Figures are from the schematic unless a row says otherwise.
        with the cited dark-current fit kept. Under ten times the planned light the n-well
        stops at -0.70 V (-20 C) and -0.49 V (85 C), and p+ 0.72 V and 0.51 V above the
        n-well. The reset NMOS's leakage equals the p+ dark current (8.8 fA) at p+ = 0.20 V
-       (ff, 85 C), so with vrst_p = 0.5 V p+ may fall 0.30 V. An exposure rule is not chosen
-       yet (signoff/pending, pixel_p_floor).
-     - pixel bench at the crossings (doc/crossings.rst)
+       (ff, 85 C). The exposure rule that follows is in case L2.
+     - pixel bench at every corner and at the crossings (doc/crossings.rst)
    * - 16
      - Active power left out the n-well column load, whose 3 uA flows through the pixel from
        the bench's own supply.
