@@ -52,16 +52,18 @@ rq_sample_p b_sample_p l_sample_p 3k
 * switched logic rail: cells and wiring, estimated
 xcrail vddl_sw 0 cap_cmim w=18.26u l=18.26u
 
-* Run time: KLU and a truncation tolerance of 7 in place of the 1 that ngspice forces with
-* XSPICE devices. Gear, because trapezoidal integration at this tolerance stopped at a latch
-* strobe at slow_cold with timestep too small. abstol 1e-10, because the power bench on the
-* same fixture stopped at the first gated clock edge at this tolerance without it.
+* Run time: KLU and a truncation tolerance of 30 in place of the 1 that ngspice forces with
+* XSPICE devices. The fixture's breakpoints bound every step across a clock edge, and from 7
+* to 30 the read gains moved by under 0.1 % while the time points fell by 30 %. Gear, because
+* trapezoidal integration at a tolerance of 7 stopped at a latch strobe at slow_cold with
+* timestep too small. abstol 1e-10, because the power bench on the same fixture stopped at
+* the first gated clock edge at a tolerance of 7 without it.
 
 .options klu method=gear abstol=1e-10
 .tran 2n {tstop} 0 10n
 .control
 save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) i(vvdd) i(vvddl) v(vdd_src) v(vddl_src)
-set xtrtol=7
+set xtrtol=30
 run
 * power of the column from both supplies, the logic in Icarus drawing none
 let supply_w = -i(vvdd) * v(vdd_src) - i(vvddl) * v(vddl_src)

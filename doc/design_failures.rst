@@ -223,3 +223,12 @@ On the extracted core the loop bench at fast_hot found the output at 1.11 V wher
 sit at 2.4 V. The summing island leaks about 1.3 nA there, and the 1 GOhm return that sets
 the island's DC level turned that into 1.3 V. The return is now 10 MOhm, whose corner with
 300 fF (about 50 kHz) still lies two decades below the 4 MHz crossover.
+
+Power bench stops with looser tolerances
+----------------------------------------
+
+To bring the power bench near 30 CPU minutes we loosened its tolerances one at a time. With
+reltol 1e-3 it stopped at 23.30 us, where the row read begins, with timestep too small at the
+p+/n-well junction of the bench photodiode, and with trtol 20 it stopped at the same instant
+at node vdd. Trapezoidal integration stopped in the 20 ns supply ramp. The bench keeps gear,
+reltol 1e-4 and trtol 7 and runs outside CI (doc/run_time.rst).

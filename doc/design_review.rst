@@ -217,10 +217,10 @@ reading. Figures are from the schematic unless a row says otherwise.
      - blocks every later landing
      - The whole-column bench has 424 MOSFETs instead of 602 (one hv pass and one hold
        device per logic output in place of always-on cells, resistors in place of the 20
-       boundary buffers), KLU, gear at xtrtol 7, and a record of 37.75 us that holds two
-       reads: 7.1 CPU minutes at tt on the schematic (doc/run_time.rst), 7.4 on the
-       extracted core with its parallel fingers merged. The power bench no longer stops at
-       clock edges: PSP103 has no Newton limiting, so breakpoints every 0.25 ns across each
-       clock edge keep the steps short there (doc/design_failures.rst). It still needs about
-       an hour of CPU, so it runs outside CI.
+       boundary buffers), KLU, gear, and a record of 37.75 us that holds two reads. Its
+       core is the extraction with parallel fingers merged. Breakpoints every 0.5 ns over
+       each clock edge bound the steps there, since PSP103 has no Newton limiting, and with
+       them xtrtol 30 takes out 30 % of the time points (doc/run_time.rst). The power
+       bench keeps breakpoints every 0.25 ns and no longer stops, but it needs 70 CPU
+       minutes, and the tolerances that would shorten it stop it, so it runs outside CI.
      - CI log; README; `make power` for active_power

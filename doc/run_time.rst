@@ -274,12 +274,120 @@ the 1,602 parasitic capacitors. With the merged netlist the same run took 7.4 CP
 (commit 32b9468, tt, nominal). A merged device draws one mismatch sample for all its fingers,
 with the spread of their summed area, as a multi-finger device of the schematic does.
 
+Breakpoints over the clock edges
+--------------------------------
+
+A run at slow_hot, seed 1, stopped at 25.3 us with timestep too small, from a NaN that
+PSP103 returns when a long step across a clock edge lets Newton run away (doc/design_failures.rst).
+The column bench then got breakpoint sources every 0.25 ns from 20 ns to 22 ns after each
+clock edge and at 1 ns steps to 26 ns. ngspice takes a tenth of the gap as its first step
+after each breakpoint, so those breakpoints cost time points. We compared three sets of
+breakpoints on the extracted core at tt with no mismatch, run side by side on one machine
+with eight jobs in all, on 2026-12-23 (``signoff sim signoff/alncolumntrim.toml column
+--corner tt --samples 0 -j 1``, CPU time the command's user time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Breakpoints after each clock edge
+     - CPU time
+   * - every 0.25 ns to 22 ns, then 23, 25 and 26 ns (commit 473115d)
+     - 9.3 min
+   * - every 0.25 ns to 22 ns
+     - 8.9 min
+   * - every 0.5 ns to 22 ns (now in the column fixture)
+     - 7.9 min
+
+With breakpoints every 0.5 ns the whole column ran at every corner, nominal and seeds 1 and 2
+(twelve runs, slow_hot seed 1 among them), and every row of the column bench was met, with
+calibration decisions and figures as in the CI run of commit 473115d to within a code. The
+worst cal_error_lsb was 1.168 (fast_hot, seed 1). The breakpoint source now sits once in
+bench/column_fixture.spice, so the powerdown bench has it too: powerdown at fast_hot read
+85.3 nA as before and took 4.4 CPU minutes against 3.3.
+
+Truncation tolerance
+--------------------
+
+With every step across a clock edge bounded by the breakpoints, the truncation tolerance
+could be loosened further. Runs of the same kind as above, on the same machine within the hour that followed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - xtrtol
+     - Time points
+     - CPU time
+     - read_gain_n
+     - read_gain_p
+     - comparator_offset_mv
+     - final_code
+   * - 7
+     - 50,408
+     - 10.7 min
+     - 0.8305
+     - 0.9557
+     - -0.721
+     - 28
+   * - 15
+     - 42,049
+     - 8.1 min
+     - 0.8309
+     - 0.9551
+     - -0.725
+     - 28
+   * - 30 (now in the column bench)
+     - 35,406
+     - 6.5 min
+     - 0.8302
+     - 0.9555
+     - -0.704
+     - 28
+
+The CPU times of this table and the one above differ for the same deck (7.9 and 10.7 minutes
+at a tolerance of 7), because the machine's speed changed between the two sets of runs. The
+time points do not depend on the machine. With xtrtol 30 the column ran at every corner,
+nominal and seeds 1 and 2, and every row of the column bench was met. The three runs of a
+corner took 5.5 to 6.1 CPU minutes each (``--samples 2 -j 3``, eight jobs on the machine).
+The worst cal_error_lsb was 1.136 (tt, seed 2), where the tolerance of 7 gave 0.486: one
+decision near its threshold went the other way, which the row allows for. The pixel steps
+moved by up to 2 % (pp_step_v at tt, 0.554 V against 0.565 V), the read gains, which divide
+the output step by the node step, by under 0.1 %.
+
 The power bench
 ---------------
 
 The power bench simulates the column with the synthesised logic on transistors (2,086 MOSFETs
-in the logic) from enable through a row read. Its clock edges need breakpoints every 0.25 ns
-to keep ngspice from stopping (doc/design_failures.rst), and then it takes about 190 time
-points a clock period. A full run at tt took 57 CPU minutes (3,396 s, 67,590 time points)
-on the column as it was before the output clamps changed, so the bench runs outside CI as
-``make power``.
+in the logic, 36 sg13g2_dfrbpq_1 flops among its cells) from enable through a row read. Its
+clock edges need breakpoints every 0.25 ns to keep ngspice from stopping
+(doc/design_failures.rst), and then it takes about 180 time points a clock period (52,056 in
+the first run below) against about 94 in the column bench. Every run below is of that bench at tt on the extracted core,
+one core each, on 2026-12-23 (``signoff sim long/power.toml power --corner tt --samples 0
+-j 1``), from a copy of the tree with one change each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Result
+     - CPU time
+   * - none: breakpoints every 0.25 ns over each edge, gear, reltol 1e-4 (as at commit a876ebe)
+     - active_uw = 130.4 uW
+     - 70.6 min
+   * - reltol 1e-3
+     - stopped at 23.30 us (timestep too small at a photodiode junction)
+     - 30.1 min to there
+   * - method=trap and reltol 1e-3, with and without the breakpoints halfway
+     - stopped at 7.6 ns, in the supply ramp
+     - under 1 min
+   * - trtol 20
+     - stopped at 23.30 us (timestep too small, node vdd)
+     - 46.8 min to there
+   * - trtol 20 and reltol 1e-3
+     - stopped at 12 ns (photodiode junction)
+     - under 1 min
+
+No tolerance that kept the run going brought it near 30 CPU minutes: trtol 20 saved about
+a fifth of the time up to the point where it stopped. The time goes with the logic's
+MOSFETs, each evaluated at every time point, and the logic's calibration cannot be skipped,
+since the column calibrates at every enable. The bench therefore stays outside CI as ``make
+power`` and active_power stays in signoff/pending with the figure above.
