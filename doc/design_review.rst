@@ -113,7 +113,9 @@ signoff/pending.
        p+ follows the n-well down at 0.90 V/V, and the n-well may swing 0.26 V before p+
        reaches the floor (ff, 85 C). When cold the dark current is aA and the leakage at the
        reset level already exceeds it, so the bench prints a swing of 0 V there.
-     - pixel bench at every corner (pp_floor_v, pp_per_nw, nw_swing_floor_v)
+     - pixel bench at fast_hot, nw_swing_floor_v, a row of the project's configuration
+       (p_floor_swing, at least 0.25 V, so an exposure rule of 0.25 V of n-well swing under
+       deep-absorbed light holds); pp_floor_v and pp_per_nw printed beside it
    * - L3
      - Nothing told the ADC when each junction's output is valid, and a transfer of 1.4 us
        ended before the 1.5 us of specified settling.
@@ -186,7 +188,7 @@ reading. Figures are from the schematic unless a row says otherwise.
        stops at -0.70 V (-20 C) and -0.49 V (85 C), and p+ 0.72 V and 0.51 V above the
        n-well. The reset NMOS's leakage equals the p+ dark current (8.8 fA) at p+ = 0.20 V
        (ff, 85 C). The exposure rule that follows is in case L2.
-     - pixel bench at every corner and at the crossings (doc/crossings.rst)
+     - pixel bench at fast_hot and at the crossings (doc/crossings.rst)
    * - 16
      - Active power left out the n-well column load, whose 3 uA flows through the pixel from
        the bench's own supply.
