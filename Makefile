@@ -44,7 +44,7 @@ doc/cds_core_layout.png: build/layout/cds_core.gds layout/cds_core_png.py
 column: all
 	signoff sim signoff/alncolumntrim.toml column --corner tt --samples 0
 
-# active power with the logic on transistors at tt, outside CI (about an hour)
+# active power with the logic on transistors at tt, outside CI (about 70 CPU minutes)
 power: all
 	signoff sim long/power.toml power --corner tt --samples 0 --out build/power
 

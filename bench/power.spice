@@ -21,13 +21,6 @@ xlogic clk_g rstn_g row_start test cmp l_ready l_c5 l_c4 l_c3 l_c2 l_c1 l_c0 l_r
 cdec_vdd vdd 0 100p
 cdec_vddl vddl 0 100p
 
-* breakpoints halfway between the fixture's, so no step over a clock edge exceeds 0.25 ns
-* A step of 0.6 ns across a clock edge let Newton diverge in the logic's latches, the model
-* returned NaN and the run stopped with timestep too small, naming a node (vdd) where it did
-* not start. Isolated source, it drives nothing.
-vbreak_late break_late 0 pulse(0 1 20.25n 0.5n 0.5n 0.5n 50n)
-rbreak_late break_late 0 1meg
-
 * KLU for the 10,000 equations of the logic on transistors
 .options klu
 

@@ -163,10 +163,11 @@ a looser abstol with trtol 3 only moved the stop to 5.87 us. With ngspice's debu
 message turned out to follow a NaN in the solution: a step of 0.6 ns across the clock edge
 let Newton run away in the master latches of seven dfrbpq flops (19 to 33 V on their inner
 node), and PSP103 then returned NaN. The kit's PSP103 has no voltage limiting, so ngspice
-cannot damp such a step. The bench now places breakpoints every 0.25 ns over each clock
-edge with isolated pulse sources, so no step across an edge is longer than that, and keeps
+cannot damp such a step. The bench placed breakpoints every 0.25 ns over each clock edge
+with isolated pulse sources, so no step across an edge was longer than that, and kept
 ngspice's default tolerances. A full run at tt then took 57 CPU minutes, about 90 % of it in
-device evaluation.
+device evaluation. The breakpoint source now sits in the column fixture at 0.5 ns spacing,
+with which the power bench also ran to its end.
 
 Layout of the core: transfer gain at slow_hot
 ---------------------------------------------

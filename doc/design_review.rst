@@ -223,6 +223,6 @@ reading. Figures are from the schematic unless a row says otherwise.
        core is the extraction with parallel fingers merged. Breakpoints every 0.5 ns over
        each clock edge bound the steps there, since PSP103 has no Newton limiting, and with
        them xtrtol 30 takes out 30 % of the time points (doc/run_time.rst). The power
-       bench keeps breakpoints every 0.25 ns and no longer stops, but it needs 70 CPU
-       minutes, and the tolerances that would shorten it stop it, so it runs outside CI.
+       bench on the same fixture no longer stops, but it needs 69 CPU minutes, and the
+       tolerances that would shorten it stop it, so it runs outside CI.
      - CI log; README; `make power` for active_power

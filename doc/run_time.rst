@@ -353,12 +353,16 @@ decision near its threshold went the other way, which the row allows for. The pi
 moved by up to 2 % (pp_step_v at tt, 0.554 V against 0.565 V), the read gains, which divide
 the output step by the node step, by under 0.1 %.
 
+``make column`` at commit 46062fc, timed alone on the otherwise idle machine afterwards, took
+5.5 CPU minutes (329 s of user and system time). The CI run of that commit took 76.7 CPU
+minutes in all, against 147 in the CI run of commit 473115d.
+
 The power bench
 ---------------
 
 The power bench simulates the column with the synthesised logic on transistors (2,086 MOSFETs
 in the logic, 36 sg13g2_dfrbpq_1 flops among its cells) from enable through a row read. Its
-clock edges need breakpoints every 0.25 ns to keep ngspice from stopping
+clock edges need the column fixture's breakpoints to keep ngspice from stopping
 (doc/design_failures.rst), and then it takes about 180 time points a clock period (52,056 in
 the first run below) against about 94 in the column bench. Every run below is of that bench at tt on the extracted core,
 one core each, on 2026-12-23 (``signoff sim long/power.toml power --corner tt --samples 0
@@ -373,6 +377,9 @@ one core each, on 2026-12-23 (``signoff sim long/power.toml power --corner tt --
    * - none: breakpoints every 0.25 ns over each edge, gear, reltol 1e-4 (as at commit a876ebe)
      - active_uw = 130.4 uW
      - 70.6 min
+   * - the fixture's breakpoints alone, every 0.5 ns (the bench as it is now)
+     - active_uw = 130.4 uW
+     - 68.8 min
    * - reltol 1e-3
      - stopped at 23.30 us (timestep too small at a photodiode junction)
      - 30.1 min to there
@@ -390,4 +397,5 @@ No tolerance that kept the run going brought it near 30 CPU minutes: trtol 20 sa
 a fifth of the time up to the point where it stopped. The time goes with the logic's
 MOSFETs, each evaluated at every time point, and the logic's calibration cannot be skipped,
 since the column calibrates at every enable. The bench therefore stays outside CI as ``make
-power`` and active_power stays in signoff/pending with the figure above.
+power``, with the fixture's breakpoints alone, and active_power stays in signoff/pending with
+the figure above.

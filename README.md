@@ -36,21 +36,19 @@ every other block as a transistor-level schematic, with the logic in Icarus thro
 `signoff run signoff/alncolumntrim.toml` prints them all, and `signoff run
 signoff/cds_core.toml` checks the drawn core alone.
 
-All figures are from the CI run of commit 473115d (`.ci/run` on a clean clone with an empty
-HOME, 8 cores), whose `signoff run signoff/alncolumntrim.toml` ended SIGNOFF OPEN. In that run
-the drawn core's own configuration failed only its planted layout fault, whose build step
-also made the merged extraction and so stopped; the next commit builds only the GDS there,
-and `signoff run signoff/cds_core.toml` on a clean clone of it ended SIGNOFF PASS. "Worst" is the worst value over the corners and
-mismatch samples that the row names. "Extracted" means the core came from its layout and
-every other block from its schematic; the logic rows are Icarus runs of the RTL.
+All figures are from the CI run of commit 46062fc (`.ci/run` on a clean clone with an empty
+HOME, 8 cores), whose `signoff run signoff/alncolumntrim.toml` ended SIGNOFF OPEN and whose
+`signoff run signoff/cds_core.toml` ended SIGNOFF PASS. "Worst" is the worst value over the
+corners and mismatch samples that the row names. "Extracted" means the core came from its
+layout and every other block from its schematic; the logic rows are Icarus runs of the RTL.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical | at least 0.7 V/V | 0.831 V/V | tt | extracted | column |
+| function_typical | at least 0.7 V/V | 0.830 V/V | tt | extracted | column |
 | function_corners | at least 0.7 V/V | 0.812 V/V | slow_hot | extracted | column |
 | ready_time | at most 25 us | 22.32 us | every corner | extracted | column |
-| calibration_loop | at most 1.5 LSB | 1.169 LSB | fast_hot, sample 1 of 2 | extracted | column |
-| active_power | at most 250 uW | not run in CI (130.6 uW from `make power`) | tt | extracted | power |
+| calibration_loop | at most 1.5 LSB | 1.136 LSB | tt, sample 2 of 2 | extracted | column |
+| active_power | at most 250 uW | not run in CI (130.4 uW from the power bench) | tt | extracted | power |
 | cds_settling | at most 1 mV | 0.0113 mV | slow_cold | extracted | settling |
 | nonlinearity_n | at most 1 % | 0.194 % | slow_hot | extracted | linearity |
 | nonlinearity_p | at most 1 % | 0.270 % | slow_hot | extracted | linearity |
@@ -58,18 +56,27 @@ every other block from its schematic; the logic rows are Icarus runs of the RTL.
 | noise (stretch, estimate) | at most 600 uV | 546.5 uV | slow_hot | schematic | noise |
 | loop_stability | at least 60 deg | 86.2 deg | fast_hot | extracted | loop |
 | logic_reset | 0 unknown outputs | 0 | Icarus | RTL | logic |
-| dark_offset_p (own row) | at most 5 mV | 0.242 mV | fast_hot | extracted | column |
-| latch_input_max (own row) | at most 1.32 V | 1.114 V | fast_hot | extracted | column |
+| dark_offset_p (own row) | at most 5 mV | 0.405 mV | slow_cold | extracted | column |
+| latch_input_max (own row) | at most 1.32 V | 1.112 V | fast_hot | extracted | column |
 | switch_order (own row) | 0 violations | 0 | Icarus | RTL | sequence |
+| p_floor_swing (own row) | at least 0.25 V | 0.258 V | fast_hot | schematic | pixel |
 
 active_power is not run in CI, because the power bench with the synthesised logic on
-transistors needs about an hour of CPU. `make power` at commit 52597a2 (tt, extracted core)
-gave 130.6 uW from both supplies over the row read, 12.6 uW of it from vddl and 10.3 uW for
-the n-well column load drawn through the pixel. The residual offset rows and the model's
-agreement wait for the model, and the logic's bench and slack rows for the logic's flow.
-The drawn core alone (`signoff run signoff/cds_core.toml`) has zero DRC errors, an LVS match
-and its settling row met at both slow corners on the extracted core. Its settled gain on the
-falling step at slow_hot, 0.990, sits at the edge of the bench's band of 0.99 to 1.01.
+transistors took 68.8 CPU minutes at tt, and the looser tolerances that would shorten it
+stop the run (doc/run_time.rst). The bench as it stands (tt, extracted core, run by `signoff
+sim long/power.toml power`, which `make power` runs, on a copy of commit a876ebe with only
+the fixture's breakpoints) gave 130.4 uW from both supplies over the row read, 12.4 uW of it
+from vddl and 10.3 uW for the n-well column load drawn through the pixel. The residual
+offset rows and the model's agreement wait for the model, and the logic's bench and slack
+rows for the logic's flow. The drawn core alone has zero DRC errors, an LVS match and its
+settling row met at both slow corners on the extracted core. Its settled gain on the falling
+step at slow_hot, 0.990, sits at the edge of the settling bench's band of 0.99 to 1.01.
+
+The pixel's p+ node must not fall below the level where its reset's leakage reaches the p+
+dark current, 0.20 V at ff and 85 C. Light absorbed in the p+ junction raises p+, but light
+absorbed deep pulls p+ down with the n-well, at 0.90 V/V, so under such light alone an
+exposure must end within 0.25 V of n-well swing (row p_floor_swing, and case L2 of
+doc/design_review.rst). vrst_p stays 0.5 V, which the p+ path's headroom sets.
 
 Rows that are not met, and every part not built yet, stand in signoff/pending with their
 reason.
@@ -97,18 +104,19 @@ Other targets:
 |---|---|
 | `make sim BENCH=loop CORNER=slow_hot` | one bench at one corner |
 | `make layout` | the core's GDS from its script, its extraction and the extraction with parallel fingers merged |
-| `make power` | active power with the synthesised logic on transistors at tt (about an hour, outside CI) |
+| `make power` | active power with the synthesised logic on transistors at tt (about 70 CPU minutes, outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.rst (outside CI) |
 
 ## Run times
 
-One whole-column run at tt (`make column`) took 7.1 CPU minutes on the schematic core and
-7.4 on the extracted core with its fingers merged, before the column bench got breakpoints
-over every clock edge (doc/run_time.rst). With them it took about 12 minutes in the CI run,
-on a loaded machine, so the 8-minute aim is not met now. That CI run (commit 473115d, twelve
-whole-column runs, the short benches, the drawn core's DRC, LVS and extraction, and the
-planted faults) took 26.7 minutes on 8 cores and 147 CPU minutes in all, so about 80 minutes
-are expected on 2 cores. The power bench, outside CI, takes about an hour of CPU.
+One whole-column run at tt (`make column`) took 5.5 CPU minutes (329 s of user and system
+time) on an otherwise idle machine at commit 46062fc, with the core extracted. The same
+machine gave up to 35 % more for the same deck when it was busy (doc/run_time.rst), so the
+figure depends on the host. The CI run of commit 46062fc (twelve whole-column runs, the
+short benches, the drawn core's DRC, LVS and extraction, and the planted faults) took 13.2
+minutes on 8 cores and 76.7 CPU minutes in all (user 76.3 and system 0.5, from `time bash
+.ci/run`), so about 40 minutes are expected on 2 cores. The power bench, outside CI, takes
+about 70 CPU minutes.
 
 ## Files
 
