@@ -231,5 +231,6 @@ Power bench stops with looser tolerances
 To bring the power bench near 30 CPU minutes we loosened its tolerances one at a time. With
 reltol 1e-3 it stopped at 23.30 us, where the row read begins, with timestep too small at the
 p+/n-well junction of the bench photodiode, and with trtol 20 it stopped at the same instant
-at node vdd. Trapezoidal integration stopped in the 20 ns supply ramp. The bench keeps gear,
+at node vdd. Both together stopped at 12 ns, at the same junction, and trapezoidal
+integration stopped in the 20 ns supply ramp. The bench keeps gear,
 reltol 1e-4 and trtol 7 and runs outside CI (doc/run_time.rst).
