@@ -4,9 +4,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl synth layout column power sim test unit signoff pending crossings clean
+.PHONY: all rtl model synth layout column power sim test unit signoff pending crossings clean
 
-all: rtl synth layout
+all: rtl model synth layout
 
 # logic for d_cosim
 build/rtl/column_logic.vvp: rtl/column_logic.sv
@@ -14,6 +14,13 @@ build/rtl/column_logic.vvp: rtl/column_logic.sv
 	iverilog -g2012 -o $@ $<
 
 rtl: build/rtl/column_logic.vvp
+
+# the column model with the real logic, for the offset and gain benches; the package comes first
+build/model/column_model.vvp: model/column_params.sv model/column_model.sv model/column_run.sv rtl/column_logic.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+model: build/model/column_model.vvp
 
 # logic as sg13g2_stdcell cells for the power benches
 build/synth/column_logic.spice: rtl/column_logic.sv flow/synth.tcl
