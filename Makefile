@@ -60,7 +60,7 @@ sim: all
 	signoff sim signoff/alncolumntrim.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # own tests of the measurements
-unit:
+unit: model
 	tclsh tests/run.tcl
 
 # what CI runs
