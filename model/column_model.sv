@@ -267,14 +267,20 @@ module column_model (
     require("cmp_mv", cmp_mv);
   endtask
 
+  // gains and capacitances are magnitudes, so a sign slip in a deck must not pass as a gain
+  task automatic require_positive(input string name, input real value);
+    require(name, value);
+    if (!(value > 0.0)) $fatal(1, "column_model: %s is %g, and must be positive", name, value);
+  endtask
+
   task automatic require_gains();
-    require("a_sf_n", a_sf_n);
-    require("a_sf_p", a_sf_p);
-    require("a0", a0);
-    require("cs_n_ff", cs_n_ff);
-    require("cs_p_ff", cs_p_ff);
-    require("cf_ff", cf_ff);
-    require("csum_ff", csum_ff);
+    require_positive("a_sf_n", a_sf_n);
+    require_positive("a_sf_p", a_sf_p);
+    require_positive("a0", a0);
+    require_positive("cs_n_ff", cs_n_ff);
+    require_positive("cs_p_ff", cs_p_ff);
+    require_positive("cf_ff", cf_ff);
+    require_positive("csum_ff", csum_ff);
   endtask
 
   // for a gain run, whose figure is the difference of two reads, which no offset enters

@@ -77,6 +77,7 @@ check "line without =" {[model_fails model_no_equals.params offset]}
 check "unknown name" {[model_fails model_unknown.params offset]}
 check "name given twice" {[model_fails model_repeated.params offset]}
 check "missing weight" {[model_fails model_missing.params offset]}
+check "negative follower gain" {[model_fails model_negative.params gain]}
 check "offset run without offsets" {[model_fails model_gain.params offset]}
 check "gain run without gains" {[model_fails model_offset.params gain]}
 check "unknown mode" {[model_fails model_offset.params noise]}
