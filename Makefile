@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl model synth layout column power sim test unit signoff pending crossings clean
+.PHONY: all rtl model synth layout column power sim test unit signoff pending crossings flow plots clean
 
 all: rtl model synth layout
 
@@ -76,6 +76,24 @@ signoff: all
 # crossings of the specification's ranges, outside CI, into doc/crossings.rst
 crossings: all
 	tclsh crossings/run.tcl
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast corners (about 2.5 CPU minutes)
+flow:
+	tclsh flow/openroad.tcl build/flow
+	tclsh measure/flow.tcl build/flow
+
+# datasheet plots from one whole-column and one linearity run at tt, outside CI (about 6 CPU minutes)
+PLOTS_PYTHON := build/plots/venv/bin/python
+$(PLOTS_PYTHON):
+	python3 -m venv build/plots/venv
+	$(PLOTS_PYTHON) -m pip install --quiet matplotlib==3.11.2
+
+plots: all $(PLOTS_PYTHON)
+	rm -rf build/plots/column build/plots/linearity && mkdir -p build/plots
+	echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' + working tree')" > build/plots/commit
+	signoff sim signoff/alncolumntrim.toml column --corner tt --samples 0 --out build/plots/column
+	signoff sim signoff/alncolumntrim.toml linearity --corner tt --samples 0 --out build/plots/linearity
+	$(PLOTS_PYTHON) doc/plots.py build/plots doc
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
