@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CORNER ?= tt
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl model synth layout column power sim test unit signoff pending crossings flow plots clean
+.PHONY: all rtl model synth layout column power sim test unit signoff pending crossings flow plots fpn clean
 
 all: rtl model synth layout
 
@@ -94,6 +94,10 @@ plots: all $(PLOTS_PYTHON)
 	signoff sim signoff/alncolumntrim.toml column --corner tt --samples 0 --out build/plots/column
 	signoff sim signoff/alncolumntrim.toml linearity --corner tt --samples 0 --out build/plots/linearity
 	$(PLOTS_PYTHON) doc/plots.py build/plots doc
+
+# vertical fixed-pattern noise of 184 columns from the model at tt, outside CI (about 90 CPU minutes)
+fpn: all
+	tclsh long/fpn.tcl
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -84,7 +84,9 @@ reason.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace, and ngspice 45, Icarus
-Verilog, Yosys with read_slang, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`.
+Verilog, Yosys with read_slang, Magic, KLayout, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. `make plots` installs
+matplotlib from PyPI into a virtual environment under build/.
 `signoff run` judges every row of the specification over the corners and mismatch seeds; its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending.
@@ -106,6 +108,9 @@ Other targets:
 | `make layout` | the core's GDS from its script, its extraction and the extraction with parallel fingers merged |
 | `make power` | active power with the synthesised logic on transistors at tt (about 70 CPU minutes, outside CI) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, into doc/crossings.rst (outside CI) |
+| `make flow` | the logic through the stock OpenROAD flow into build/flow, with its slack at the slow and fast corners |
+| `make fpn` | the model's vertical fixed-pattern noise of 184 columns before and after calibration, into build/fpn (outside CI) |
+| `make plots` | the datasheet's plots from one whole-column and one linearity run at tt (outside CI) |
 
 ## Run times
 
@@ -125,10 +130,12 @@ about 70 CPU minutes.
 | circuit/ | one SPICE subcircuit a block: pixel_dj, column_load, column_bias, ota_fc, cds_amp, trim_dac, level_shifter, cds_core, comparator, logic_power, column |
 | layout/ | the Magic script that draws cds_core, and the script of its picture |
 | rtl/column_logic.sv | start-up wait, calibration, row read and comparator monitor sequencer with the SAR register |
-| flow/ | Yosys synthesis of the logic to sg13g2_stdcell cells, and the merge of the core's extracted fingers |
+| model/ | the real-number SystemVerilog model of the column around the real logic, its parameter reader and its run top |
+| flow/ | the logic through the stock OpenROAD flow, Yosys synthesis of the logic to sg13g2_stdcell cells for the power benches, and the merge of the core's extracted fingers |
+| xschem/ | symbols of the column and the pixel, and a top schematic that wires them as the benches do |
 | bench/ | ngspice decks: column, power, powerdown, settling, linearity, noise, loop, and block benches |
 | measure/ | Tcl post scripts that take figures from the waveforms |
-| tests/ | tests of the measurements, the logic's reset and switch-order tests and the planted faults |
+| tests/ | tests of the measurements and the model, the logic's reset, switch-order and self-checking benches, and the planted faults |
 | signoff/ | the sign-off configurations (the column, the drawn core), the locked limits and the pending list |
 | long/, crossings/ | configurations of the power run and the crossings, which CI does not run |
-| doc/ | the design review, the design failures, the run times, the crossings and the layout picture |
+| doc/ | the datasheet, the design review, the design failures, the run times, the crossings, the 184-column FPN, and the plots with their script |
