@@ -399,3 +399,17 @@ MOSFETs, each evaluated at every time point, and the logic's calibration cannot 
 since the column calibrates at every enable. The bench therefore stays outside CI as ``make
 power``, with the fixture's breakpoints alone, and active_power stays in signoff/pending with
 the figure above.
+
+Offset model decks
+------------------
+
+The offset_model bench runs one ngspice deck a mismatch seed (extracted core, DAC and
+comparator, 19.85 us simulated), 30 seeds at each of the four corners. The plan allowed
+10 CPU seconds a deck. The 184 seeds of ``make fpn`` at tt took 29.3 s on average and 40.9 s
+at most, so the bench adds about 60 CPU minutes to CI. The bit weights set the deck's length,
+because each weight is taken with its code set 14 clocks ahead of its window, as the logic
+sets it: a code edge kicks the sink's gate line by about 7 mV, and it recovers over about
+1 us. A relative tolerance of 1e-3 in place of 1e-4 moved the comparator's threshold by more
+than 0.5 mV, so it was not kept; 1e-5 gave the same decisions as 1e-4. The planted DAC fault,
+which a residual row would catch, therefore stays outside CI, because its 120 reruns would
+take CI past its 190 CPU minutes.

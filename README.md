@@ -36,7 +36,7 @@ every other block as a transistor-level schematic, with the logic in Icarus thro
 `signoff run signoff/alncolumntrim.toml` prints them all, and `signoff run
 signoff/cds_core.toml` checks the drawn core alone.
 
-All figures are from the CI run of commit 46062fc (`.ci/run` on a clean clone with an empty
+The rows above the model's are from the CI run of commit 46062fc, and the model, offset, logic bench and flow rows from the CI run of commit 601df26 (17.5 min on 8 cores, 119 CPU min, whose alncolumntrim run ended SIGNOFF FAIL because one offset deck stopped). The circuits did not change between the two. All figures of 46062fc are (`.ci/run` on a clean clone with an empty
 HOME, 8 cores), whose `signoff run signoff/alncolumntrim.toml` ended SIGNOFF OPEN and whose
 `signoff run signoff/cds_core.toml` ended SIGNOFF PASS. "Worst" is the worst value over the
 corners and mismatch samples that the row names. "Extracted" means the core came from its
@@ -59,6 +59,11 @@ layout and every other block from its schematic; the logic rows are Icarus runs 
 | dark_offset_p (own row) | at most 5 mV | 0.405 mV | slow_cold | extracted | column |
 | latch_input_max (own row) | at most 1.32 V | 1.112 V | fast_hot | extracted | column |
 | switch_order (own row) | 0 violations | 0 | Icarus | RTL | sequence |
+| model_gain | at most 1 % | 0.450 % | slow_hot | model against extracted | gain_model |
+| residual_offset_n / _p | at most 3 mV sigma | no figure in CI (one fast_hot deck stopped); 1.285 / 1.291 mV from make fpn, 184 seeds at tt | | model fed by extracted | offset_model |
+| logic_bench | 0 failures | 0 | Icarus | RTL and model | logic |
+| logic_setup_slack / hold | at least 0 ns | 77.0 / 0.207 ns | slow and fast, 5 % derate | routed | flow |
+| logic_route | 0 violations | 0 | | routed | flow |
 | p_floor_swing (own row) | at least 0.25 V | 0.258 V | fast_hot | schematic | pixel |
 
 active_power is not run in CI, because the power bench with the synthesised logic on
@@ -66,9 +71,7 @@ transistors took 68.8 CPU minutes at tt, and the looser tolerances that would sh
 stop the run (doc/run_time.rst). The bench as it stands (tt, extracted core, run by `signoff
 sim long/power.toml power`, which `make power` runs, on a copy of commit a876ebe with only
 the fixture's breakpoints) gave 130.4 uW from both supplies over the row read, 12.4 uW of it
-from vddl and 10.3 uW for the n-well column load drawn through the pixel. The residual
-offset rows and the model's agreement wait for the model, and the logic's bench and slack
-rows for the logic's flow. The drawn core alone has zero DRC errors, an LVS match and its
+from vddl and 10.3 uW for the n-well column load drawn through the pixel. The drawn core alone has zero DRC errors, an LVS match and its
 settling row met at both slow corners on the extracted core. Its settled gain on the falling
 step at slow_hot, 0.990, sits at the edge of the settling bench's band of 0.99 to 1.01.
 
