@@ -234,3 +234,13 @@ p+/n-well junction of the bench photodiode, and with trtol 20 it stopped at the 
 at node vdd. Both together stopped at 12 ns, at the same junction, and trapezoidal
 integration stopped in the 20 ns supply ramp. The bench keeps gear,
 reltol 1e-4 and trtol 7 and runs outside CI (doc/run_time.rst).
+
+Offset deck stops at the fast corner
+------------------------------------
+
+In the CI run of commit 601df26, one of the 120 offset_model decks (fast_hot, sample 15)
+stopped at 15.1 us with timestep too small at node vdd, so the residual offset rows got no
+figure. The deck feeds vdd through 1 ohm with only the devices' capacitance on it, the case
+that the kit notes give for such stops, and a real supply has decoupling. The fix to try is
+decoupling on vdd and vddl in bench/offset_seed.spice, after which every seed must be run
+again. It was not tried yet, so the two rows stay in signoff/pending.
