@@ -1,132 +1,168 @@
-trim_dac bench: unit and sink currents after enable, charge per LSB
+trim_dac bench: all 64 codes through the core's window into the summing node, DNL, zero step and history
+* The core (level shifters, trim DAC, CDS amplifier with its 1 pF load) takes the codes 0 to 63
+* in order, one block of 32 clocks each. A block sets its code one clock before window A and
+* repeats the same code's window B 14 clocks after A, as the logic leads a code in calibration.
+* Cf integrates over 8 blocks at a time (at most about 0.3 V of output), and the amplifier
+* returns to unity gain at the start of each group, a microsecond ahead of its first window.
+* The column lines are static.
+*   clock  0    az rises, fb falls (first block of a group only)
+*          2    az falls
+*          3    fb rises
+*         12    code edge
+*         13    window A, read 5 clocks later
+*         27    window B, read 5 clocks later
 
-Vdd vdd 0 {vdd}
-Vss vss 0 0
+.param tc = 100n
+.param te = 2n
+.param tb = {32*tc}
+.param t0 = 1u
 
-* bench bias: 2 uA into an nb diode, pb off an nb mirror, both parked in power-down
-Iref vdd nb pwl(0 0 0.2u 0 0.205u 2u)
-XND nb nb vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNP nb pd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNM pb nb vss vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XPD pb pb vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XPP pb pdb vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* supplies through their source resistance, decoupled
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+cvdd vdd 0 100p
+vvddl vddl_src 0 {vddl}
+rvddl vddl_src vddl 1
+cvddl vddl 0 100p
 
-* references through 1 k
-Vsum sumsrc 0 1.0
-Rsum sumsrc sum 1k
-Vvcm vcmsrc 0 1.0
-Rvcm vcmsrc vcm 1k
-* summing node and wire load
-XCsum sum vss cap_cmim w=14.14u l=14.14u
-Csumw sum 0 20f
+* references
+vvref vref_src 0 1.4
+rvref vref_src vref 100
+cvref vref 0 10p
+vvcm vcm_src 0 1.0
+rvcm vcm_src vcm 100
+cvcm vcm 0 10p
 
-* 3.3 V control lines through 1 k, 2 ns edges
-Vpd pdsrc 0 pwl(0 {1*vdd} 0.2000u {1*vdd} 0.2020u {0*vdd})
-Rpd pdsrc pd 1k
-Cpd pd 0 5f
-Vpdb pdbsrc 0 pwl(0 {0*vdd} 0.2000u {0*vdd} 0.2020u {1*vdd})
-Rpdb pdbsrc pdb 1k
-Cpdb pdb 0 5f
-.param boost_on=1
-Vboost boostsrc 0 pwl(0 0 0.2u 0 0.2020u {boost_on*vdd} 2.2u {boost_on*vdd} 2.2020u 0)
-Rboost boostsrc boost 1k
-Vboostb boostbsrc 0 pwl(0 {vdd} 0.2u {vdd} 0.2020u {(1-boost_on)*vdd} 2.2u {(1-boost_on)*vdd} 2.2020u {vdd})
-Rboostb boostbsrc boostb 1k
-Vwin winsrc 0 pwl(0 {0*vdd} 0.2000u {0*vdd} 0.2020u {1*vdd} 12.0000u {1*vdd} 12.0020u {0*vdd} 13.0000u {0*vdd} 13.0020u {1*vdd} 13.1000u {1*vdd} 13.1020u {0*vdd} 14.0000u {0*vdd} 14.0020u {1*vdd} 14.1000u {1*vdd} 14.1020u {0*vdd} 15.0000u {0*vdd} 15.0020u {1*vdd} 15.1000u {1*vdd} 15.1020u {0*vdd} 16.0000u {0*vdd} 16.0020u {1*vdd} 16.1000u {1*vdd} 16.1020u {0*vdd} 17.0000u {0*vdd} 17.0020u {1*vdd} 17.1000u {1*vdd} 17.1020u {0*vdd})
-Rwin winsrc win 1k
-Cwin win 0 5f
-Vwinb winbsrc 0 pwl(0 {1*vdd} 0.2000u {1*vdd} 0.2020u {0*vdd} 12.0000u {0*vdd} 12.0020u {1*vdd} 13.0000u {1*vdd} 13.0020u {0*vdd} 13.1000u {0*vdd} 13.1020u {1*vdd} 14.0000u {1*vdd} 14.0020u {0*vdd} 14.1000u {0*vdd} 14.1020u {1*vdd} 15.0000u {1*vdd} 15.0020u {0*vdd} 15.1000u {0*vdd} 15.1020u {1*vdd} 16.0000u {1*vdd} 16.0020u {0*vdd} 16.1000u {0*vdd} 16.1020u {1*vdd} 17.0000u {1*vdd} 17.0020u {0*vdd} 17.1000u {0*vdd} 17.1020u {1*vdd})
-Rwinb winbsrc winb 1k
-Cwinb winb 0 5f
-Vc0 c0src 0 pwl(0 {0*vdd} 13.6000u {0*vdd} 13.6020u {1*vdd} 15.6000u {1*vdd} 15.6020u {0*vdd} 16.6000u {0*vdd} 16.6020u {1*vdd})
-Rc0 c0src c0 1k
-Cc0 c0 0 5f
-Vc0b c0bsrc 0 pwl(0 {1*vdd} 13.6000u {1*vdd} 13.6020u {0*vdd} 15.6000u {0*vdd} 15.6020u {1*vdd} 16.6000u {1*vdd} 16.6020u {0*vdd})
-Rc0b c0bsrc c0b 1k
-Cc0b c0b 0 5f
-Vc1 c1src 0 pwl(0 {0*vdd} 13.6000u {0*vdd} 13.6020u {1*vdd} 15.6000u {1*vdd} 15.6020u {0*vdd})
-Rc1 c1src c1 1k
-Cc1 c1 0 5f
-Vc1b c1bsrc 0 pwl(0 {1*vdd} 13.6000u {1*vdd} 13.6020u {0*vdd} 15.6000u {0*vdd} 15.6020u {1*vdd})
-Rc1b c1bsrc c1b 1k
-Cc1b c1b 0 5f
-Vc2 c2src 0 pwl(0 {0*vdd} 13.6000u {0*vdd} 13.6020u {1*vdd} 15.6000u {1*vdd} 15.6020u {0*vdd})
-Rc2 c2src c2 1k
-Cc2 c2 0 5f
-Vc2b c2bsrc 0 pwl(0 {1*vdd} 13.6000u {1*vdd} 13.6020u {0*vdd} 15.6000u {0*vdd} 15.6020u {1*vdd})
-Rc2b c2bsrc c2b 1k
-Cc2b c2b 0 5f
-Vc3 c3src 0 pwl(0 {0*vdd} 13.6000u {0*vdd} 13.6020u {1*vdd} 15.6000u {1*vdd} 15.6020u {0*vdd})
-Rc3 c3src c3 1k
-Cc3 c3 0 5f
-Vc3b c3bsrc 0 pwl(0 {1*vdd} 13.6000u {1*vdd} 13.6020u {0*vdd} 15.6000u {0*vdd} 15.6020u {1*vdd})
-Rc3b c3bsrc c3b 1k
-Cc3b c3b 0 5f
-Vc4 c4src 0 pwl(0 {0*vdd} 13.6000u {0*vdd} 13.6020u {1*vdd} 15.6000u {1*vdd} 15.6020u {0*vdd})
-Rc4 c4src c4 1k
-Cc4 c4 0 5f
-Vc4b c4bsrc 0 pwl(0 {1*vdd} 13.6000u {1*vdd} 13.6020u {0*vdd} 15.6000u {0*vdd} 15.6020u {1*vdd})
-Rc4b c4bsrc c4b 1k
-Cc4b c4b 0 5f
-Vc5 c5src 0 pwl(0 {0*vdd} 13.6000u {0*vdd} 13.6020u {1*vdd} 14.6000u {1*vdd} 14.6020u {0*vdd} 15.6000u {0*vdd} 15.6020u {1*vdd})
-Rc5 c5src c5 1k
-Cc5 c5 0 5f
-Vc5b c5bsrc 0 pwl(0 {1*vdd} 13.6000u {1*vdd} 13.6020u {0*vdd} 14.6000u {0*vdd} 14.6020u {1*vdd} 15.6000u {1*vdd} 15.6020u {0*vdd})
-Rc5b c5bsrc c5b 1k
-Cc5b c5b 0 5f
+* bias from the 2 uA reference, as in the column
+iiref vdd iref_src 2u
+riref iref_src iref 1k
+xbias iref nb pb pd pdb vdd 0 column_bias
 
-Xdac sum vcm win winb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b boost boostb nb pb pd pdb vdd vss trim_dac
+* power-down lines held active
+vpd pd_src 0 0
+rpd pd_src pd 1k
+vpdb pdb_src 0 {vdd}
+rpdb pdb_src pdb 1k
 
-.options method=gear reltol=1e-4 num_threads=1
+* column lines at the pixels' reset levels through a follower's output resistance
+vcoln coln_src 0 1.6
+rcoln coln_src col_n 20k
+vcolp colp_src 0 1.5
+rcolp colp_src col_p 20k
+ccoln col_n 0 500f
+ccolp col_p 0 500f
+
+* switch phases at 1.2 V, 2 ns edges through 100 ohm; Cs_n stays on, Cs_p off
+vcn cn_src 0 {vddl}
+vcp cp_src 0 0
+vboost boost_src 0 0
+vaz az_src 0 pulse({vddl} 0 {t0+2*tc} {te} {te} {8*tb-2*tc-te} {8*tb})
+vfb fb_src 0 pulse(0 {vddl} {t0+3*tc} {te} {te} {8*tb-3*tc-te} {8*tb})
+* windows A and B in series, so the line carries either pulse
+vwina win_a 0 pulse(0 {vddl} {t0+13*tc} {te} {te} {tc-te} {tb})
+vwinb win_src win_a pulse(0 {vddl} {t0+27*tc} {te} {te} {tc-te} {tb})
+raz az_src az 100
+rfb fb_src fb 100
+rcn cn_src cn 100
+rcp cp_src cp 100
+rboost boost_src boost 100
+rwin win_src win 100
+
+* code counter: bit k is a square wave of period 2^(k+1) blocks, edges at clock 12
+vc0 c0_src 0 pulse(0 {vddl} {t0+12*tc+tb} {te} {te} {tb-te} {2*tb})
+vc1 c1_src 0 pulse(0 {vddl} {t0+12*tc+2*tb} {te} {te} {2*tb-te} {4*tb})
+vc2 c2_src 0 pulse(0 {vddl} {t0+12*tc+4*tb} {te} {te} {4*tb-te} {8*tb})
+vc3 c3_src 0 pulse(0 {vddl} {t0+12*tc+8*tb} {te} {te} {8*tb-te} {16*tb})
+vc4 c4_src 0 pulse(0 {vddl} {t0+12*tc+16*tb} {te} {te} {16*tb-te} {32*tb})
+vc5 c5_src 0 pulse(0 {vddl} {t0+12*tc+32*tb} {te} {te} {32*tb-te} {64*tb})
+rc0 c0_src c0 100
+rc1 c1_src c1 100
+rc2 c2_src c2 100
+rc3 c3_src c3 100
+rc4 c4_src c4 100
+rc5 c5_src c5 100
+
+* breakpoints over every edge
+* PSP103 has no Newton limiting, so a long step across an edge can let Newton diverge and the
+* run stop with timestep too small, as it did here at a window edge at slow_cold. Each starts
+* 0.25 ns ahead of its edge, since two breakpoints a rounding error apart stop the run just the
+* same. Isolated sources, they drive nothing.
+vbreak_code break_code 0 pulse(0 1 {t0+12*tc-0.25n} 0.5n 0.5n 0.5n {tb})
+vbreak_a1 break_a1 0 pulse(0 1 {t0+13*tc-0.25n} 0.5n 0.5n 0.5n {tb})
+vbreak_a2 break_a2 0 pulse(0 1 {t0+14*tc-0.25n} 0.5n 0.5n 0.5n {tb})
+vbreak_b1 break_b1 0 pulse(0 1 {t0+27*tc-0.25n} 0.5n 0.5n 0.5n {tb})
+vbreak_b2 break_b2 0 pulse(0 1 {t0+28*tc-0.25n} 0.5n 0.5n 0.5n {tb})
+vbreak_az break_az 0 pulse(0 1 {t0+2*tc-0.25n} 0.5n 0.5n 0.5n {8*tb})
+vbreak_fb break_fb 0 pulse(0 1 {t0+3*tc-0.25n} 0.5n 0.5n 0.5n {8*tb})
+vbreak_ar break_ar 0 pulse(0 1 {t0+8*tb-0.25n} 0.5n 0.5n 0.5n {8*tb})
+rbreak_code break_code 0 1meg
+rbreak_a1 break_a1 0 1meg
+rbreak_a2 break_a2 0 1meg
+rbreak_b1 break_b1 0 1meg
+rbreak_b2 break_b2 0 1meg
+rbreak_az break_az 0 1meg
+rbreak_fb break_fb 0 1meg
+rbreak_ar break_ar 0 1meg
+
+* the core, its feedback return joined to the OTA output as in the column
+xcore col_n col_p vcm vref vout vout nb pb pd pdb az fb cn cp win boost c5 c4 c3 c2 c1 c0 vdd vddl 0 cds_core
+
+* output route and the next ADC
+cvout_wire vout 0 50f
+xcload vout 0 cap_cmim w=25.8u l=25.8u
+
+.options klu
 .control
-save i(Vsum) i(Vvcm)
-tran 2n 18.0u
-* static currents at code 0: 63 units into vcm, 32-unit sink out of sum
-meas tran iu_fin find i(Vvcm) at=11.9u
-meas tran is_fin find i(Vsum) at=11.9u
-meas tran iu_2 find i(Vvcm) at=2.2u
-meas tran is_2 find i(Vsum) at=2.2u
-meas tran iu_w find i(Vvcm) at=5.4u
-meas tran is_w find i(Vsum) at=5.4u
-meas tran q0 integ i(Vsum) from=12.95u to=13.25u
-meas tran q63 integ i(Vsum) from=13.95u to=14.25u
-meas tran q31 integ i(Vsum) from=14.95u to=15.25u
-meas tran q32 integ i(Vsum) from=15.95u to=16.25u
-meas tran q33 integ i(Vsum) from=16.95u to=17.25u
-meas tran qbase integ i(Vsum) from=12.3u to=12.6u
-let unit_na = abs(iu_fin)/63*1e9
-let sink_unit_na = abs(is_fin)/32*1e9
-let unit_err_2us_pct = (abs(iu_2)/abs(iu_fin)-1)*100
-let sink_err_2us_pct = (abs(is_2)/abs(is_fin)-1)*100
-let unit_err_window_pct = (abs(iu_w)/abs(iu_fin)-1)*100
-let sink_err_window_pct = (abs(is_w)/abs(is_fin)-1)*100
-* charge into sum is -i(Vsum) dt
-let qlsb = (q63-q0)/63
-let lsb_mv = qlsb/300e-15*1e3
-let code32_lsb = (q32-qbase)/qlsb
-let dnl_mid_lsb = (q32-q31)/qlsb-1
-let dnl_33_lsb = (q33-q32)/qlsb-1
-echo unit_na = $&unit_na
-echo sink_unit_na = $&sink_unit_na
-echo unit_err_2us_pct = $&unit_err_2us_pct
-echo sink_err_2us_pct = $&sink_err_2us_pct
-echo unit_err_window_pct = $&unit_err_window_pct
-echo sink_err_window_pct = $&sink_err_window_pct
+save v(vout)
+tran 100n 205.8u
+let tc = 100n
+let t0 = 1u
+let tb = 32*tc
+
+* steps of each code's two windows, each read from 5 ns before its window to 5 clocks on
+let step_a = vector(64)
+let step_b = vector(64)
+let k = 0
+while k < 64
+  let ta = t0 + k*tb + 13*tc - 5n
+  let tb_ = t0 + k*tb + 27*tc - 5n
+  let ta_end = ta + 5*tc
+  let tb_end = tb_ + 5*tc
+  meas tran va0 find v(vout) at=$&ta
+  meas tran va1 find v(vout) at=$&ta_end
+  meas tran vb0 find v(vout) at=$&tb_
+  meas tran vb1 find v(vout) at=$&tb_end
+  let step_a[k] = va1 - va0
+  let step_b[k] = vb1 - vb0
+  let a_mv = step_a[k] * 1e3
+  let b_mv = step_b[k] * 1e3
+  echo code $&k step_a_mv $&a_mv step_b_mv $&b_mv
+  let k = k + 1
+end
+
+* transfer curve from the settled windows; the output falls as the code rises
+let lsb = (step_b[0] - step_b[63]) / 63
+let dnl = vector(63)
+let k = 0
+while k < 63
+  let dnl[k] = (step_b[k] - step_b[k+1]) / lsb - 1
+  let k = k + 1
+end
+let history = abs(step_a - step_b) / lsb
+let lsb_mv = lsb * 1e3
+let dnl_lsb = vecmax(abs(dnl))
+let dnl_min_lsb = vecmin(dnl)
+let zero_lsb = step_b[32] / lsb
+let zero_mv = step_b[32] * 1e3
+let history_lsb = vecmax(history)
+let full_scale_mv = (step_b[0] - step_b[63]) * 1e3
 echo lsb_mv = $&lsb_mv
-echo code32_lsb = $&code32_lsb
-echo dnl_mid_lsb = $&dnl_mid_lsb
-echo dnl_33_lsb = $&dnl_33_lsb
-* same start without boost, for comparison
-alterparam boost_on=0
-reset
-tran 2n 5.5u
-meas tran iu_2n find i(Vvcm) at=2.2u
-meas tran is_2n find i(Vsum) at=2.2u
-meas tran iu_wn find i(Vvcm) at=5.4u
-meas tran is_wn find i(Vsum) at=5.4u
-let unit_err_window_noboost_pct = (abs(iu_wn)/abs(tran1.iu_fin)-1)*100
-let sink_err_window_noboost_pct = (abs(is_wn)/abs(tran1.is_fin)-1)*100
-echo unit_err_window_noboost_pct = $&unit_err_window_noboost_pct
-echo sink_err_window_noboost_pct = $&sink_err_window_noboost_pct
+echo full_scale_mv = $&full_scale_mv
+echo dnl_lsb = $&dnl_lsb
+echo dnl_min_lsb = $&dnl_min_lsb
+echo zero_lsb = $&zero_lsb
+echo zero_mv = $&zero_mv
+echo history_lsb = $&history_lsb
+rusage all
 .endc
 .end

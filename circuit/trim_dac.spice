@@ -1,102 +1,130 @@
+* trim_dac: sign-magnitude current steering, zero at code 32
+* Codes 33 to 63 source c[4:0] PMOS units into sum during the window, codes 0 to 31 sink
+* 32 - c[4:0] NMOS units, and code 32 connects no unit at all, so no matching of units
+* against a sink sets the untrimmed point. Every unit runs all the time, cascoded, and is only
+* steered between its polarity's node (ep or en) and the dump at vcm, so a code edge moves no
+* unit drain and no gate line.
 .subckt trim_dac sum vcm win winb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b boost boostb nb pb pd pdb vdd vss
 
 * unit gate line pna
-* feed about 90 nA, three-high stack off nb
-XMFP0A pna nb fp0a vss sg13_hv_nmos w=0.44u l=2u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
-XMFP0B fp0a nb fp0b vss sg13_hv_nmos w=0.44u l=2u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
-XMFP0C fp0b nb vss vss sg13_hv_nmos w=0.44u l=2u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
-XMFP1A pna nb fp1a vss sg13_hv_nmos w=0.44u l=2u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
-XMFP1B fp1a nb fp1b vss sg13_hv_nmos w=0.44u l=2u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
-XMFP1C fp1b nb vss vss sg13_hv_nmos w=0.44u l=2u ng=1 as=0.1496p ad=0.1496p ps=1.56u pd=1.56u
-* diode bank, 64 unit fingers; each finger a separate 0.3u x 20u unit
-XMBP pna pna vdd vdd sg13_hv_pmos w=19.2u l=20u ng=64 as=3.762p ad=3.648p ps=44.88u pd=43.52u
+* 200 nA off nb (its diode is 4u/2u at 2 uA); sets the LSB only, not the zero
+XMFP pna nb vss vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* 150 times a unit's W/L for about 1.3 nA a unit, 0.8 mV at the output; the short L keeps the
+* line's own load small, so its gm of about 3 uS settles it in about 0.4 us
+XMDP pna pna vdd vdd sg13_hv_pmos w=6.4u l=2u ng=2 as=1.36p ad=1.088p ps=10.16u pd=7.08u
 
 * sink gate line nna
-* feed equal to the pna feed
-XMFN nna pb vdd vdd sg13_hv_pmos w=0.3u l=2.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* diode bank, 32 sink fingers
-XMBN nna nna vss vss sg13_hv_nmos w=9.6u l=20u ng=32 as=1.938p ad=1.824p ps=23.12u pd=21.76u
+* 200 nA off pb (its diode is 8u/2u at 2 uA)
+XMFN nna pb vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* the NMOS units' current at 200 nA; L=8u follows the units' temperature drift best
+XMDN nna nna vss vss sg13_hv_nmos w=4.8u l=8u ng=2 as=1.02p ad=0.816p ps=7.88u pd=5.48u
 
-* start-up replicas
-* vsg of the pna bank at 2 uA, 0.3u fingers track the units
-XMRP rp rp vdd vdd sg13_hv_pmos w=18u l=2u ng=60 as=3.51p ad=3.42p ps=42u pd=40.8u
-* 2 uA off nb
-XMRPI rp nb rps vss sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* feed switch
-XMRPS rps boost vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* small line switch, little injection
-XMRPT pna boostb rp vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* vgs of the nna bank at 2 uA, 0.3u fingers
-XMRN rn rn vss vss sg13_hv_nmos w=18u l=2u ng=60 as=3.51p ad=3.42p ps=42u pd=40.8u
-* 2 uA off pb
-XMRNI rn pb rns vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* feed switch
-XMRNS rns boostb vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* small line switch, little injection
-XMRNT nna boost rn vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* cascode gate lines, 200 nA each
+* strong inversion: pcas about 1.1 V below vdd leaves the units 0.4 V or more of vsd
+XMFPC pcas nb vss vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMDPC pcas pcas vdd vdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* strong inversion: ncas near 0.9 V leaves the units 0.3 V and the cascodes 0.3 V below vcm
+XMFNC ncas pb vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMDNC ncas ncas vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* start-up drive for the first 2 us after en
+* The feeds alone would slew the unit lines (about 1.2 and 2 pF) for several microseconds. Five
+* times the feed into five times the diode holds the same current density, so the lines
+* arrive at their own level and keep it when the boost opens.
+XMFPB fpb nb vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMFPBS pna boost fpb vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDPB dpb pna vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=6.8p ad=5.44p ps=44.72u pd=35.36u
+* small, little injection at release
+XMDPBS dpb boostb pna vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* as on pna
+XMFNB fnb pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMFNBS nna boostb fnb vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMDNB dnb nna vss vss sg13_hv_nmos w=24u l=8u ng=4 as=3.06p ad=2.04p ps=28.08u pd=18.72u
+* small, little injection at release
+XMDNBS dnb boost nna vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-down clamps
 * minimum, leakage only
 XMPDP pna pdb vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum, leakage only
+XMPDPC pcas pdb vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPDN nna pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPDNC ncas pd vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* window steering of node e
+* window sign: ep opens on win with c5, en on win without it
+* one gate from the shifters to each switch gate, so make and break come within a gate delay;
+* minimum hv gates, each drives one switch gate
+XGPA wpb win vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGPB wpb c5 vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGPC wpb win gpm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGPD gpm c5 vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGPE gps winb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XGPF wp c5b gps vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XGPG wp winb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGPH wp c5b vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGNA wnb win vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGNB wnb c5b vdd vdd sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGNC wnb win gnm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGND gnm c5b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGNE gns winb vdd vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XGNF wn c5 gns vdd sg13_hv_pmos w=1.2u l=0.45u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XGNG wn winb vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XGNH wn c5 vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* window switches into sum, dump otherwise
 * nA currents, smallest charge into sum
-XMWS sum win e vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* dump outside the window
-XMWD vcm winb e vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWP sum wp ep vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTP vcm wpb ep vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWN sum wn en vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMTN vcm wnb en vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* fixed sink, 32 fingers of 3 nA
-* 6 um2 a finger, 1 % on the 32-finger sum
-XMS e nna vss vss sg13_hv_nmos w=9.6u l=20u ng=32 as=1.938p ad=1.824p ps=23.12u pd=21.76u
+* PMOS units, 0.5u x 24u a finger: 12 um2 for about 1.7 % of a unit's current
+* cascodes 0.5u x 0.5u a finger, far in weak inversion; their drains do the moving
+XPU0 up0 pna vdd vdd sg13_hv_pmos w=0.5u l=24u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPC0 dp0 pcas up0 vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XPS0 dp0 c0 ep vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPT0 dp0 c0b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPU1 up1 pna vdd vdd sg13_hv_pmos w=1u l=24u ng=2 as=0.255p ad=0.17p ps=2.52u pd=1.68u
+XPC1 dp1 pcas up1 vdd sg13_hv_pmos w=1u l=0.5u ng=2 as=0.255p ad=0.17p ps=2.52u pd=1.68u
+XPS1 dp1 c1 ep vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPT1 dp1 c1b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPU2 up2 pna vdd vdd sg13_hv_pmos w=2u l=24u ng=4 as=0.425p ad=0.34p ps=4.2u pd=3.36u
+XPC2 dp2 pcas up2 vdd sg13_hv_pmos w=2u l=0.5u ng=4 as=0.425p ad=0.34p ps=4.2u pd=3.36u
+XPS2 dp2 c2 ep vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPT2 dp2 c2b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPU3 up3 pna vdd vdd sg13_hv_pmos w=4u l=24u ng=8 as=0.765p ad=0.68p ps=7.56u pd=6.72u
+XPC3 dp3 pcas up3 vdd sg13_hv_pmos w=4u l=0.5u ng=8 as=0.765p ad=0.68p ps=7.56u pd=6.72u
+XPS3 dp3 c3 ep vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPT3 dp3 c3b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPU4 up4 pna vdd vdd sg13_hv_pmos w=8u l=24u ng=16 as=1.445p ad=1.36p ps=14.28u pd=13.44u
+XPC4 dp4 pcas up4 vdd sg13_hv_pmos w=8u l=0.5u ng=16 as=1.445p ad=1.36p ps=14.28u pd=13.44u
+XPS4 dp4 c4 ep vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPT4 dp4 c4b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* bit 0
-* 1 finger of 3 nA, 6 um2 each for 3.5 % matching
-XMU0 d0 pna vdd vdd sg13_hv_pmos w=0.3u l=20u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* code switch near vcm
-XMC0 d0 c0 e vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* bit off to dump
-XMCB0 d0 c0b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* bit 1
-* 2 fingers of 3 nA, 6 um2 each for 3.5 % matching
-XMU1 d1 pna vdd vdd sg13_hv_pmos w=0.6u l=20u ng=2 as=0.228p ad=0.114p ps=2.72u pd=1.36u
-* code switch near vcm
-XMC1 d1 c1 e vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* bit off to dump
-XMCB1 d1 c1b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* bit 2
-* 4 fingers of 3 nA, 6 um2 each for 3.5 % matching
-XMU2 d2 pna vdd vdd sg13_hv_pmos w=1.2u l=20u ng=4 as=0.342p ad=0.228p ps=4.08u pd=2.72u
-* code switch near vcm
-XMC2 d2 c2 e vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* bit off to dump
-XMCB2 d2 c2b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* bit 3
-* 8 fingers of 3 nA, 6 um2 each for 3.5 % matching
-XMU3 d3 pna vdd vdd sg13_hv_pmos w=2.4u l=20u ng=8 as=0.57p ad=0.456p ps=6.8u pd=5.44u
-* code switch near vcm
-XMC3 d3 c3 e vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* bit off to dump
-XMCB3 d3 c3b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* bit 4
-* 16 fingers of 3 nA, 6 um2 each for 3.5 % matching
-XMU4 d4 pna vdd vdd sg13_hv_pmos w=4.8u l=20u ng=16 as=1.026p ad=0.912p ps=12.24u pd=10.88u
-* code switch near vcm
-XMC4 d4 c4 e vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* bit off to dump
-XMCB4 d4 c4b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* bit 5
-* 32 fingers of 3 nA, 6 um2 each for 3.5 % matching
-XMU5 d5 pna vdd vdd sg13_hv_pmos w=9.6u l=20u ng=32 as=1.938p ad=1.824p ps=23.12u pd=21.76u
-* code switch near vcm
-XMC5 d5 c5 e vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* bit off to dump
-XMCB5 d5 c5b vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* NMOS units, 0.4u x 48u a finger: 19 um2 for about 2.4 % of a unit's current
+* each bit sinks while its code bit is low; the extra unit makes the magnitude 32 - c[4:0]
+XNU0 un0 nna vss vss sg13_hv_nmos w=0.4u l=48u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNC0 dn0 ncas un0 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNS0 dn0 c0b en vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT0 dn0 c0 vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNU1 un1 nna vss vss sg13_hv_nmos w=0.8u l=48u ng=2 as=0.204p ad=0.136p ps=2.22u pd=1.48u
+XNC1 dn1 ncas un1 vss sg13_hv_nmos w=1u l=0.5u ng=2 as=0.255p ad=0.17p ps=2.52u pd=1.68u
+XNS1 dn1 c1b en vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT1 dn1 c1 vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNU2 un2 nna vss vss sg13_hv_nmos w=1.6u l=48u ng=4 as=0.34p ad=0.272p ps=3.7u pd=2.96u
+XNC2 dn2 ncas un2 vss sg13_hv_nmos w=2u l=0.5u ng=4 as=0.425p ad=0.34p ps=4.2u pd=3.36u
+XNS2 dn2 c2b en vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT2 dn2 c2 vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNU3 un3 nna vss vss sg13_hv_nmos w=3.2u l=48u ng=8 as=0.612p ad=0.544p ps=6.66u pd=5.92u
+XNC3 dn3 ncas un3 vss sg13_hv_nmos w=4u l=0.5u ng=8 as=0.765p ad=0.68p ps=7.56u pd=6.72u
+XNS3 dn3 c3b en vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT3 dn3 c3 vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNU4 un4 nna vss vss sg13_hv_nmos w=6.4u l=48u ng=16 as=1.156p ad=1.088p ps=12.58u pd=11.84u
+XNC4 dn4 ncas un4 vss sg13_hv_nmos w=8u l=0.5u ng=16 as=1.445p ad=1.36p ps=14.28u pd=13.44u
+XNS4 dn4 c4b en vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNT4 dn4 c4 vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNUX unx nna vss vss sg13_hv_nmos w=0.4u l=48u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XNCX dnx ncas unx vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNSX dnx c5b en vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XNTX dnx c5 vcm vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 .ends trim_dac
