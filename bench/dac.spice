@@ -4,7 +4,10 @@ trim_dac bench: all 64 codes through the core's window into the summing node, DN
 * repeats the same code's window B 14 clocks after A, as the logic leads a code in calibration.
 * Cf integrates over 8 blocks at a time (at most about 0.3 V of output), and the amplifier
 * returns to unity gain at the start of each group, a microsecond ahead of its first window.
-* The column lines are static.
+* The run starts powered down: pd falls at 0.2 us with the reference current, the start-up
+* boost drives the gate lines for 2 us, and the first block starts 4 us after pd falls, as the
+* logic's start-up wait, so code 0's history also holds the gate lines' start. The column lines
+* are static.
 *   clock  0    az rises, fb falls (first block of a group only)
 *          2    az falls
 *          3    fb rises
@@ -15,13 +18,13 @@ trim_dac bench: all 64 codes through the core's window into the summing node, DN
 .param tc = 100n
 .param te = 2n
 .param tb = {32*tc}
-.param t0 = 1u
+.param t0 = 4.2u
 
-* supplies through their source resistance, decoupled
-vvdd vdd_src 0 {vdd}
+* supplies through their source resistance, decoupled, up from 0 V in 20 ns
+vvdd vdd_src 0 pwl(0 0 20n {vdd})
 rvdd vdd_src vdd 1
 cvdd vdd 0 100p
-vvddl vddl_src 0 {vddl}
+vvddl vddl_src 0 pwl(0 0 20n {vddl})
 rvddl vddl_src vddl 1
 cvddl vddl 0 100p
 
@@ -34,14 +37,14 @@ rvcm vcm_src vcm 100
 cvcm vcm 0 10p
 
 * bias from the 2 uA reference, as in the column
-iiref vdd iref_src 2u
+iiref vdd iref_src pwl(0 0 0.2u 0 0.22u 2u)
 riref iref_src iref 1k
 xbias iref nb pb pd pdb vdd 0 column_bias
 
-* power-down lines held active
-vpd pd_src 0 0
+* power-down lines, released at 0.2 us
+vpd pd_src 0 pwl(0 0 20n {vdd} 0.2u {vdd} {0.2u+te} 0)
 rpd pd_src pd 1k
-vpdb pdb_src 0 {vdd}
+vpdb pdb_src 0 pwl(0 0 0.2u 0 {0.2u+te} {vdd})
 rpdb pdb_src pdb 1k
 
 * column lines at the pixels' reset levels through a follower's output resistance
@@ -55,7 +58,7 @@ ccolp col_p 0 500f
 * switch phases at 1.2 V, 2 ns edges through 100 ohm; Cs_n stays on, Cs_p off
 vcn cn_src 0 {vddl}
 vcp cp_src 0 0
-vboost boost_src 0 0
+vboost boost_src 0 pwl(0 0 0.2u 0 {0.2u+te} {vddl} 2.2u {vddl} {2.2u+te} 0)
 vaz az_src 0 pulse({vddl} 0 {t0+2*tc} {te} {te} {8*tb-2*tc-te} {8*tb})
 vfb fb_src 0 pulse(0 {vddl} {t0+3*tc} {te} {te} {8*tb-3*tc-te} {8*tb})
 * windows A and B in series, so the line carries either pulse
@@ -114,9 +117,9 @@ xcload vout 0 cap_cmim w=25.8u l=25.8u
 .options klu
 .control
 save v(vout)
-tran 100n 205.8u
+tran 100n 209u
 let tc = 100n
-let t0 = 1u
+let t0 = 4.2u
 let tb = 32*tc
 
 * steps of each code's two windows, each read from 5 ns before its window to 5 clocks on
@@ -163,6 +166,5 @@ echo dnl_min_lsb = $&dnl_min_lsb
 echo zero_lsb = $&zero_lsb
 echo zero_mv = $&zero_mv
 echo history_lsb = $&history_lsb
-rusage all
 .endc
 .end

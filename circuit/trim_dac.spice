@@ -7,39 +7,43 @@
 .subckt trim_dac sum vcm win winb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b boost boostb nb pb pd pdb vdd vss
 
 * unit gate line pna
-* 200 nA off nb (its diode is 4u/2u at 2 uA); sets the LSB only, not the zero
-XMFP pna nb vss vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-* 150 times a unit's W/L for about 1.3 nA a unit, 0.8 mV at the output; the short L keeps the
-* line's own load small, so its gm of about 3 uS settles it in about 0.4 us
-XMDP pna pna vdd vdd sg13_hv_pmos w=6.4u l=2u ng=2 as=1.36p ad=1.088p ps=10.16u pd=7.08u
+* 200 nA off nb: its diode's 4u width at ten times the L, so the ratio holds over temperature;
+* it sets the LSB only, not the zero
+XMFP pna nb vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 84 times a unit's W/L for about 2.4 nA a unit, 0.8 mV at the output. Fingers as wide as a
+* unit's, since the finger width sets how the ratio drifts with temperature; the short L keeps
+* the line's load small, and a gm of about 3 uS settles it in about 0.4 us.
+XMDP pna pna vdd vdd sg13_hv_pmos w=3.5u l=2u ng=7 as=0.68p ad=0.595p ps=8.72u pd=7.38u
 
 * sink gate line nna
-* 200 nA off pb (its diode is 8u/2u at 2 uA)
-XMFN nna pb vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* the NMOS units' current at 200 nA; L=8u follows the units' temperature drift best
-XMDN nna nna vss vss sg13_hv_nmos w=4.8u l=8u ng=2 as=1.02p ad=0.816p ps=7.88u pd=5.48u
+* 200 nA off pb: its diode's 8u width at ten times the L
+XMFN nna pb vdd vdd sg13_hv_pmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* the PMOS units' current at 200 nA in unit-wide fingers; L=8u follows the units' drift with
+* temperature as the PMOS mirror does (11 % from -20 to 85 C), L=2u would drift 54 %
+XMDN nna nna vss vss sg13_hv_nmos w=4.8u l=8u ng=12 as=0.884p ad=0.816p ps=13.56u pd=12.48u
 
 * cascode gate lines, 200 nA each
 * strong inversion: pcas about 1.1 V below vdd leaves the units 0.4 V or more of vsd
-XMFPC pcas nb vss vss sg13_hv_nmos w=0.4u l=2u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMFPC pcas nb vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMDPC pcas pcas vdd vdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * strong inversion: ncas near 0.9 V leaves the units 0.3 V and the cascodes 0.3 V below vcm
-XMFNC ncas pb vdd vdd sg13_hv_pmos w=0.8u l=2u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMFNC ncas pb vdd vdd sg13_hv_pmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMDNC ncas ncas vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * start-up drive for the first 2 us after en
-* The feeds alone would slew the unit lines (about 1.2 and 2 pF) for several microseconds. Five
-* times the feed into five times the diode holds the same current density, so the lines
-* arrive at their own level and keep it when the boost opens.
-XMFPB fpb nb vss vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The feeds alone would slew the unit lines (about 1 and 1.5 pF) for several microseconds. Five
+* times the feed into a diode of five times the W/L brings the lines near their own level; the
+* diodes sit on nodes of their own, switched onto the lines, so they load the lines only while
+* the boost lasts, and what is left at release settles in the 2 us before the first window.
+XMFPB fpb nb vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMFPBS pna boost fpb vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMDPB dpb pna vdd vdd sg13_hv_pmos w=32u l=2u ng=4 as=6.8p ad=5.44p ps=44.72u pd=35.36u
+XMDPB dpb dpb vdd vdd sg13_hv_pmos w=17.5u l=2u ng=7 as=3.4p ad=2.98p ps=22.9u pd=19.9u
 * small, little injection at release
 XMDPBS dpb boostb pna vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* as on pna
-XMFNB fnb pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* as on pna, diode of L=2u, whose drift matters only during the boost
+XMFNB fnb pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMFNBS nna boostb fnb vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDNB dnb nna vss vss sg13_hv_nmos w=24u l=8u ng=4 as=3.06p ad=2.04p ps=28.08u pd=18.72u
+XMDNB dnb dnb vss vss sg13_hv_nmos w=6u l=2u ng=4 as=1.22p ad=1.02p ps=9.8u pd=7.6u
 * small, little injection at release
 XMDNBS dnb boost nna vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
