@@ -3,9 +3,9 @@ alncolumntrim whole column: enable, calibration, ready, comparator monitor, a da
 * Figures come from measure/column.tcl, run after the deck on column.dat.
 
 * test rises during calibration, so the monitor holds the calibrated output from ready on
+* and until tramp_end
 .param ten = 0.1u
 .param tmon = 20u
-.param tramp = 22.7u
 .param tramp_end = 26.7u
 .param tread = 27.4u
 .param texp = 32.35u
@@ -64,7 +64,42 @@ xcrail vddl_sw 0 cap_cmim w=18.26u l=18.26u
 .control
 save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) i(vvdd) i(vvddl) v(vdd_src) v(vddl_src)
 set xtrtol=30
+
+* monitor: a binary search of vcmp over eight decisions, +-4 mV around vref, which ends within
+* 16 uV of the threshold. The logic strobes every 500 ns from 400 ns after ready; each pause
+* comes 150 ns after a strobe, with the plates clamped again, and the next vcmp holds from
+* there on. After the last decision vcmp returns to vref for the reads.
+stop when v(ready) > 0.5
 run
+let t_ready = time[length(time) - 1]
+let level = 1.4
+let step = 2m
+let decision = 0
+delete all
+let pause = t_ready + 0.55u
+stop when time > $&pause
+resume
+while decision < 8
+  let verdict = v(cmp)[length(v(cmp)) - 1] gt (v(vddl)[length(v(vddl)) - 1] / 2)
+  if verdict
+    let level = level + step
+  else
+    let level = level - step
+  end
+  let step = step / 2
+  let decision = decision + 1
+  if decision = 8
+    let level = 1.4
+  end
+  alter vvcmp dc = $&level
+  delete all
+  if decision < 8
+    let pause = t_ready + 0.55u + decision * 0.5u
+    stop when time > $&pause
+  end
+  resume
+end
+
 * power of the column from both supplies, the logic in Icarus drawing none
 let supply_w = -i(vvdd) * v(vdd_src) - i(vvddl) * v(vddl_src)
 wrdata column.dat v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) supply_w

@@ -1,5 +1,5 @@
 * Shared part of the whole-column benches: supplies, references, inputs, pixel, row driver, loads.
-* The deck sets ten, tmon, tramp, tramp_end, texp, texp_end and tread, and adds the logic.
+* The deck sets ten, tmon, tramp_end (the end of test mode), texp, texp_end and tread, and adds the logic.
 
 * Every supply ramps up from 0 V in the first 20 ns. The operating point of the powered-down
 * column failed to converge for one mismatch draw of the extracted core (tt, seed 2), while
@@ -26,8 +26,8 @@ cvref vref 0 10p
 vvcm vcm_src 0 1.0
 rvcm vcm_src vcm 100
 cvcm vcm 0 10p
-* vcmp ramps over +-2 mV around vref in monitor mode
-vvcmp vcmp_src 0 pwl(0 1.4 {tramp-0.2u} 1.4 {tramp} 1.398 {tramp_end} 1.402)
+* vcmp at vref, moved only by a monitor search in the deck's control block
+vvcmp vcmp_src 0 dc 1.4
 rvcmp vcmp_src vcmp 100
 cvcmp vcmp 0 2p
 

@@ -87,9 +87,9 @@ rc5 c5_src c5 100
 
 * breakpoints over every edge
 * PSP103 has no Newton limiting, so a long step across an edge can let Newton diverge and the
-* run stop with timestep too small, as it did here at a window edge at slow_cold. Each starts
-* 0.25 ns ahead of its edge, since two breakpoints a rounding error apart stop the run just the
-* same. Isolated sources, they drive nothing.
+* run stop with timestep too small, as it did here at window edges at tt and slow_cold. Each
+* starts 0.25 ns ahead of its edge; started exactly at the edges they did not help. Isolated
+* sources, they drive nothing.
 vbreak_code break_code 0 pulse(0 1 {t0+12*tc-0.25n} 0.5n 0.5n 0.5n {tb})
 vbreak_a1 break_a1 0 pulse(0 1 {t0+13*tc-0.25n} 0.5n 0.5n 0.5n {tb})
 vbreak_a2 break_a2 0 pulse(0 1 {t0+14*tc-0.25n} 0.5n 0.5n 0.5n {tb})

@@ -14,39 +14,84 @@ XMZN inn selb gp vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * as XMZN
 XMZP inn sel gp vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* preamp tail
+* first stage tail
 * 4 uA off pb
 XMT tail pb vdd vdd sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
-* input pair, outm falls when inp rises
+* first stage pair, outm falls when inp rises
 * wide for gm in weak inversion
 XM1 outm gp tail tail sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * as XM1
 XM2 outp inn tail tail sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
-* loads: bleed sources take most of the current
+* first stage loads: bleed sources take most of the current
 * 1.4 uA off nb
 XMB1 outm nb vss vss sg13_hv_nmos w=2.8u l=2u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
 * as XMB1
 XMB2 outp nb vss vss sg13_hv_nmos w=2.8u l=2u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
-* diode at 0.6 uA, strong inversion keeps gm low for gain near 10
-XMD1 outm outm vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* diode at 0.7 uA, long for a gain near 13
+XMD1 outm outm vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * as XMD1
-XMD2 outp outp vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD2 outp outp vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* offset storage and level shift
-* 100 fF, kT/C and injection well below the latch offset
-XCP lp outp cap_cmim w=8.2u l=8.2u
+* first stage offset storage
+* 100 fF, its kT/C reaches the input divided by the first stage's gain
+XC1P midp outp cap_cmim w=8.2u l=8.2u
+* as XC1P
+XC1M midm outm cap_cmim w=8.2u l=8.2u
+
+* second stage inputs clamped to vcm
+* narrow, because their injection mismatch is divided by the first stage's gain alone
+XMC1P midp az vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* as XMC1P
+XMC1M midm az vcm vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* second stage tail
+* 4 uA off pb
+XMT2 tail2 pb vdd vdd sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+
+* second stage pair, out2p rises when inp rises
+* its offset is stored on XCP and XCM, so it is narrower than the first pair to load midp and midm less
+XM3 out2p midm tail2 tail2 sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* as XM3
+XM4 out2m midp tail2 tail2 sg13_hv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* second stage loads, as the first stage's
+XMB3 out2p nb vss vss sg13_hv_nmos w=2.8u l=2u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XMB4 out2m nb vss vss sg13_hv_nmos w=2.8u l=2u ng=1 as=0.952p ad=0.952p ps=6.28u pd=6.28u
+XMD3 out2p out2p vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD4 out2m out2m vss vss sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* limiter
+* An overdrive steers the whole tail into one side and the bleed source pulls the other to
+* ground. These diodes hold the two outputs within about 0.8 V of each other, so the falling
+* plate stays above ground and the outputs recover sooner. They are off near a decision.
+XMLP out2p out2p out2m vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* as XMLP
+XMLM out2m out2m out2p vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* second stage offset storage into the latch
+* 100 fF against about 30 fF of latch gate
+XCP lp out2p cap_cmim w=8.2u l=8.2u
 * as XCP
-XCM lm outm cap_cmim w=8.2u l=8.2u
+XCM lm out2m cap_cmim w=8.2u l=8.2u
 
-* latch-side clamps to vcm, held by caz in power-down too
-* The plates rest at vcm (1.0 V) rather than vddl: a decision lifts one plate by the
-* preamp's swing, and vddl itself is already 1.32 V at the fast corner.
+* latch input level, about 0.56 V at tt
+* The plates rest a little above the latch pair's threshold rather than at vcm. An overdrive
+* lifts one plate by up to 0.45 V, and from vcm that would exceed what sg13_lv gates stand
+* at the fast corner. In power-down pb cuts the current and vlatch falls to ground.
+* 1 uA off pb
+XMVL vlatch pb vdd vdd sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* lv, so the level follows the latch pair's threshold over the corners
+XMVD vlatch vlatch vss vss sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* 0.5 pF takes the clamps' and the latch reset's charge
+XCVL vlatch vss cap_cmim w=18u l=18u
+
+* latch-side clamps to vlatch, held by caz in power-down too
 * wide, so the latch's reset kick lifts a clamped plate by well under 0.1 V
-XMCP lp az vcm vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCP lp az vlatch vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * as XMCP
-XMCM lm az vcm vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCM lm az vlatch vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * strongarm latch on vddl
 * tail switch
@@ -55,14 +100,14 @@ XML0 ls clatch vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XML1 xm lp ls vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * as XML1
 XML2 xp lm ls vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-* cross-coupled nmos
-XML3 qm qp xm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* cross-coupled nmos, twice the minimum length to halve their share of the offset
+XML3 qm qp xm vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * as XML3
-XML4 qp qm xp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* cross-coupled pmos
-XML5 qm qp vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML4 qp qm xp vss sg13_lv_nmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* cross-coupled pmos, as XML3
+XML5 qm qp vddl vddl sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * as XML5
-XML6 qp qm vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XML6 qp qm vddl vddl sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * reset of outputs and inner nodes
 XML7 qm clatch vddl vddl sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * as XML7

@@ -7,43 +7,46 @@
 .subckt trim_dac sum vcm win winb c0 c0b c1 c1b c2 c2b c3 c3b c4 c4b c5 c5b boost boostb nb pb pd pdb vdd vss
 
 * unit gate line pna
-* 200 nA off nb: its diode's 4u width at ten times the L, so the ratio holds over temperature;
-* it sets the LSB only, not the zero
-XMFP pna nb vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 84 times a unit's W/L for about 2.4 nA a unit, 0.8 mV at the output. Fingers as wide as a
+* 600 nA off nb: its diode's 4u width at a little over three times the L, so the ratio holds
+* over temperature; it sets the LSB only, not the zero. The current is for the line's gm: at
+* about 9 uS a code edge's kick through the drawn core's coupling is gone within 0.2 us.
+XMFP pna nb vss vss sg13_hv_nmos w=4u l=6.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 252 times a unit's W/L for about 2.4 nA a unit, 0.8 mV at the output. Fingers as wide as a
 * unit's, since the finger width sets how the ratio drifts with temperature; the short L keeps
-* the line's load small, and a gm of about 3 uS settles it in about 0.4 us.
-XMDP pna pna vdd vdd sg13_hv_pmos w=3.5u l=2u ng=7 as=0.68p ad=0.595p ps=8.72u pd=7.38u
+* the line's load small.
+XMDP pna pna vdd vdd sg13_hv_pmos w=10.5u l=2u ng=21 as=1.87p ad=1.785p ps=25.1u pd=23.8u
 
 * sink gate line nna
-* 200 nA off pb: its diode's 8u width at ten times the L
-XMFN nna pb vdd vdd sg13_hv_pmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 600 nA off pb: its diode's 8u width at a little over three times the L
+XMFN nna pb vdd vdd sg13_hv_pmos w=8u l=6.6u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * the PMOS units' current at 200 nA in unit-wide fingers; L=8u follows the units' drift with
 * temperature as the PMOS mirror does (11 % from -20 to 85 C), L=2u would drift 54 %
-XMDN nna nna vss vss sg13_hv_nmos w=4.8u l=8u ng=12 as=0.884p ad=0.816p ps=13.56u pd=12.48u
+XMDN nna nna vss vss sg13_hv_nmos w=14.4u l=8u ng=36 as=2.584p ad=2.448p ps=38.48u pd=36.72u
 
-* cascode gate lines, 200 nA each
+* cascode gate lines, 1 uA each
+* The drawn core couples every code line to these lines by a few fF. At 1 uA their kicks
+* recover within tens of ns, where at 200 nA a c5 edge moved pcas by 21 mV for longer.
 * strong inversion: pcas about 1.1 V below vdd leaves the units 0.4 V or more of vsd
-XMFPC pcas nb vss vss sg13_hv_nmos w=4u l=20u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMDPC pcas pcas vdd vdd sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFPC pcas nb vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMDPC pcas pcas vdd vdd sg13_hv_pmos w=2.5u l=8u ng=5 as=0.51p ad=0.425p ps=6.08u pd=5.08u
 * strong inversion: ncas near 0.9 V leaves the units 0.3 V and the cascodes 0.3 V below vcm
-XMFNC ncas pb vdd vdd sg13_hv_pmos w=8u l=20u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMDNC ncas ncas vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMFNC ncas pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMDNC ncas ncas vss vss sg13_hv_nmos w=2.5u l=4u ng=5 as=0.51p ad=0.425p ps=6.08u pd=5.08u
 
 * start-up drive for the first 2 us after en
-* The feeds alone would slew the unit lines (about 1 and 1.5 pF) for several microseconds. Five
-* times the feed into a diode of five times the W/L brings the lines near their own level; the
+* The feeds alone would slew the unit lines (about 1.2 and 2 pF) for a few microseconds. Twice
+* the feed into a diode of twice the W/L brings the lines near their own level; the
 * diodes sit on nodes of their own, switched onto the lines, so they load the lines only while
 * the boost lasts, and what is left at release settles in the 2 us before the first window.
-XMFPB fpb nb vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMFPB fpb nb vss vss sg13_hv_nmos w=4u l=3.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMFPBS pna boost fpb vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMDPB dpb dpb vdd vdd sg13_hv_pmos w=17.5u l=2u ng=7 as=3.4p ad=2.98p ps=22.9u pd=19.9u
+XMDPB dpb dpb vdd vdd sg13_hv_pmos w=21u l=2u ng=7 as=4.08p ad=3.57p ps=27.2u pd=23.6u
 * small, little injection at release
 XMDPBS dpb boostb pna vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * as on pna, diode of L=2u, whose drift matters only during the boost
-XMFNB fnb pb vdd vdd sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMFNB fnb pb vdd vdd sg13_hv_pmos w=8u l=3.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMFNBS nna boostb fnb vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDNB dnb dnb vss vss sg13_hv_nmos w=6u l=2u ng=4 as=1.22p ad=1.02p ps=9.8u pd=7.6u
+XMDNB dnb dnb vss vss sg13_hv_nmos w=9u l=2u ng=4 as=1.83p ad=1.53p ps=13.6u pd=10.6u
 * small, little injection at release
 XMDNBS dnb boost nna vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -244,3 +244,41 @@ figure. The deck feeds vdd through 1 ohm with only the devices' capacitance on i
 that the kit notes give for such stops, and a real supply has decoupling. The fix to try is
 decoupling on vdd and vddl in bench/offset_seed.spice, after which every seed must be run
 again. It was not tried yet, so the two rows stay in signoff/pending.
+
+Trim DAC: an LSB twice the plan
+-------------------------------
+
+The first cut of the sign-magnitude DAC took its unit gate line from a 3.2u/2u diode fed with
+about 200 nA by a 0.4u/2u device off the 4u/2u nb diode. The DAC bench at tt (schematic)
+gave an LSB of 1.54 mV instead of about 0.8 mV, because the narrow feed carried more than its
+W/L ratio. The diode was widened, the LSB fell to 0.76 mV, and the next item followed.
+
+Trim DAC: halves drifting apart with temperature
+------------------------------------------------
+
+With diodes of 3.2 um and 6 um fingers against units of 0.5 um and 0.4 um, the PMOS half of
+the DAC was 0.85 of the mean LSB and the NMOS half 1.15 at slow_hot, and 1.12 and 0.88 at
+slow_cold, so every step of one half erred by about 0.15 LSB before mismatch (DNL 0.27 at
+fast_hot). A mirror's ratio between fingers of different widths follows their narrow-width
+effects, which move with temperature. Every mirror of the DAC is now built of fingers as wide
+as its reference's: the diodes of unit-wide fingers, the feeds of the nb and pb diodes' own
+width at ten times their length. The halves now stay within 2.5 % of the mean LSB at tt,
+slow_hot and fast_hot, and DNL without mismatch is 0.06 to 0.11 LSB.
+
+DAC bench: false history after the amplifier's reset
+----------------------------------------------------
+
+The first DAC bench returned the amplifier to unity gain every 16 codes and placed the first
+window 0.2 us after Cf closed. Codes 16, 32 and 48 then showed 0.57 to 0.66 LSB between their
+two windows, all other codes under 0.03 LSB: vout was still settling from the reset while the
+first window was read. The bench now closes Cf a microsecond before a group's first window,
+and the history is under 0.05 LSB at every corner.
+
+DAC bench: timestep too small at a window edge
+----------------------------------------------
+
+With 32-clock blocks the DAC bench stopped with timestep too small at node vdd on the rising
+edge of a code's second window, at tt and at slow_cold, first without breakpoint sources and
+then with breakpoint sources that started exactly at each edge. With each breakpoint source
+starting 0.25 ns ahead of its edge, so that no step across an edge exceeds about 0.5 ns, every
+run has finished.

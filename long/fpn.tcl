@@ -8,7 +8,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set columns 184
 set out build/fpn
-set names {untrimmed_n_mv untrimmed_p_mv residual_n_mv residual_p_mv code}
+set names {untrimmed_n_mv untrimmed_p_mv own_offset_n_mv own_offset_p_mv dac_zero_mv dac_zero_p_mv
+    residual_n_mv residual_p_mv code}
 
 proc figures_of {path names} {
     set handle [open $path]
@@ -74,7 +75,7 @@ close $handle
 set handle [open $out/summary.txt w]
 puts $handle "columns simulated: [llength $rows] of $columns"
 puts $handle "failed seeds: [expr {[llength $failed] ? [join $failed {, }] : {none}}]"
-foreach name {untrimmed_n_mv untrimmed_p_mv residual_n_mv residual_p_mv} {
+foreach name [lrange $names 0 end-1] {
     set index [expr {[lsearch -exact $names $name] + 1}]
     lassign [statistics [lmap row $rows {lindex $row $index}]] mean sigma
     puts $handle [format "%s: sigma %.3f mV, mean %.3f mV" $name $sigma $mean]

@@ -17,10 +17,14 @@ if len(rows) < 2:
 seeds = [int(row["seed"]) for row in rows]
 figure, axes = plt.subplots(2, 1, figsize=(8, 6), sharex=True)
 for axis, junction, title in zip(axes, ("n", "p"), ("n-well/p-substrate", "p+/n-well")):
-    for name, label, style in (("untrimmed", "before calibration", "o"), ("residual", "after calibration", "s")):
+    for name, label, style in (
+        ("untrimmed", "before calibration", "o"),
+        ("own_offset", "column without its DAC", "^"),
+        ("residual", "after calibration", "s"),
+    ):
         values = [float(row[f"{name}_{junction}_mv"]) for row in rows]
         sigma = statistics.stdev(values)
-        axis.plot(seeds, values, style, markersize=3, label=f"{label}, sigma {sigma:.2f} mV")
+        axis.plot(seeds, values, style, markersize=3, label=f"{label}, sigma {sigma:.3f} mV")
     axis.set_title(f"{title} junction")
     axis.set_ylabel("column offset (mV)")
     axis.grid(True, linewidth=0.3)

@@ -63,21 +63,29 @@ proc column_figures {table} {
     measure::print untrimmed_mv [expr {abs([dict get $first vout] - $vref_value) * 1e3}]
     measure::print trimmed_mv [expr {abs([dict get $final vout] - $vref_value) * 1e3}]
 
-    # comparator threshold from the vcmp ramp: the output minus reference at which cmp changes
+    # comparator threshold from the monitor's search of vcmp: it lies between the highest
+    # output-minus-reference that gave 0 and the lowest that gave 1
     if {[llength $monitor] < 4} { error "fewer than four monitor decisions" }
-    set threshold ""
-    set previous ""
+    set below ""
+    set above ""
     foreach decision $monitor {
         set difference [expr {[dict get $decision vout] - [dict get $decision vcmp]}]
-        if {$previous ne "" && [dict get $decision cmp] != [dict get $previous cmp]} {
-            set previous_difference [expr {[dict get $previous vout] - [dict get $previous vcmp]}]
-            set threshold [expr {($difference + $previous_difference) / 2.0}]
-            break
+        if {[dict get $decision cmp]} {
+            if {$above eq "" || $difference < $above} { set above $difference }
+        } else {
+            if {$below eq "" || $difference > $below} { set below $difference }
         }
-        set previous $decision
     }
-    if {$threshold eq ""} { error "cmp never changed over the vcmp ramp" }
+    if {$below eq "" || $above eq ""} { error "cmp never changed over the monitor search" }
+    # Decisions within a few uV of the threshold can contradict each other by a tolerance-sized
+    # amount, so an overlap is taken like a gap, and either must stay within 0.1 LSB.
+    if {abs($above - $below) > 0.1 * $lsb} {
+        error "monitor search leaves the threshold between [expr {$below * 1e3}] and [expr {$above * 1e3}] mV, over 0.1 LSB apart"
+    }
+    set threshold [expr {($below + $above) / 2.0}]
     measure::print comparator_offset_mv [expr {$threshold * 1e3}]
+    # negative where the decisions overlap
+    measure::print comparator_bracket_mv [expr {($above - $below) * 1e3}]
 
     # calibration error: calibrated output against the threshold, in LSB
     set calibrated [expr {[dict get $final vout] - [dict get $final vcmp]}]

@@ -1,14 +1,26 @@
-# Offset parameters of one mismatch seed from bench/offset_seed.spice, and the model run on them.
+# Offset parameters of one mismatch seed from bench/offset_seed.spice (core and DAC) and
+# bench/offset_comparator.spice (comparator), and the model run on them.
 source [file join [file dirname [info script]] lib.tcl]
 
+set core_names {vout vref win c5 c4 c3 c2 c1 c0 sample_n sample_p vddl}
+set comparator_names {clatch cmp inp vcmp vddl}
+# one record holding both serves as well, as in the tests
 set offset_names {vout vref win c5 c4 c3 c2 c1 c0 sample_n sample_p clatch cmp inp vcmp vddl}
 
-# a window's output step is read 10 clocks after it opens, where the latch strobes
-set step_interval 1e-6
+# a window's output step, from just before it opens to 7 clocks later, within 0.001 mV of its
+# settled value
+set step_interval 700e-9
 set before 5e-9
 # the logic takes a decision as the latch resets, two clocks after the strobe, and the clamp
 # that closes a clock after the strobe can still settle an undecided latch
 set decision_delay 195e-9
+# largest move of the reference window's step between its two windows, LSB
+set reference_limit_lsb 0.1
+
+# codes of the weight windows: the PMOS units alone, code 31 with the extra NMOS unit, and the
+# NMOS units below it
+set source_codes {33 34 36 40 48}
+set sink_codes {30 29 27 23 15}
 
 # trim code at time t from the six code lines
 proc code_at {table t half} {
@@ -27,10 +39,13 @@ proc strobe {times values half name} {
     return [lindex $edges 0]
 }
 
-# Returns a dict of off_n_mv, off_p_mv, w0_mv .. w5_mv and cmp_mv.
-proc offset_parameters {table} {
+# Returns a dict with the model's parameters (off_n_mv, off_p_mv, wp0_mv .. wp4_mv,
+# wn0_mv .. wn4_mv, wnx_mv, cmp_mv) and the decks' other figures, from the core's record and
+# the comparator's (by default the same table).
+proc offset_parameters {table {comparator_table ""}} {
+    if {$comparator_table eq ""} { set comparator_table $table }
     set t [measure::column $table time]
-    foreach name $::offset_names {
+    foreach name $::core_names {
         set $name [measure::column $table $name]
     }
     set half [expr {[lindex $vddl end] / 2.0}]
@@ -46,34 +61,73 @@ proc offset_parameters {table} {
             [expr {1e3 * ([measure::at $t $vout $t_read] - [measure::at $t $vref $t_read])}]
     }
 
-    # output step of every window, by its code: the n-well transfer's own window (code 32,
-    # before the n-well strobe) and the weight windows after that strobe; the p+ transfer's
-    # window (code 32 again) is not used
-    set steps [dict create]
+    # output step of every window: one code-32 window in each transfer, then the weight
+    # windows in order, the first of them repeated at the end
+    set zero [dict create]
+    set weights {}
+    set codes {}
     foreach t_window [measure::crossings $t $win $half rise] {
-        if {$t_window > $t_p} { error "a window after the p+ strobe" }
         set code [code_at $table $t_window $half]
-        if {$t_window < $t_n} {
-            if {$code != 32} { error "the n-well transfer's window has code $code, not 32" }
-            set code n32
-        } elseif {$code == 32} {
+        set t0 [expr {$t_window - $::before}]
+        set t1 [expr {$t0 + $::step_interval}]
+        set step [expr {1e3 * ([measure::at $t $vout $t1] - [measure::at $t $vout $t0])}]
+        set junction [expr {$t_window < $t_n ? "n" : $t_window < $t_p ? "p" : ""}]
+        if {$junction ne ""} {
+            if {$code != 32} { error "the $junction transfer's window has code $code, not 32" }
+            if {[dict exists $zero $junction]} { error "two windows in the $junction transfer" }
+            if {$t1 > ($junction eq "n" ? $t_n : $t_p)} { error "the $junction transfer's window ends after its strobe" }
+            dict set zero $junction $step
             continue
         }
-        if {[dict exists $steps $code]} { error "two windows with code $code" }
-        set t0 [expr {$t_window - $::before}]
-        dict set steps $code [expr {[measure::at $t $vout [expr {$t0 + $::step_interval}]] - [measure::at $t $vout $t0]}]
+        lappend codes $code
+        lappend weights $step
     }
-    foreach code {0 1 2 4 8 16 n32} {
-        if {![dict exists $steps $code]} { error "no window with code $code" }
+    foreach junction {n p} {
+        if {![dict exists $zero $junction]} { error "no code-32 window in the $junction transfer" }
     }
-    set zero [dict get $steps 0]
-    foreach bit {0 1 2 3 4} {
-        dict set result w${bit}_mv [expr {1e3 * ([dict get $steps [expr {1 << $bit}]] - $zero)}]
+    if {[llength $codes] < 2 || [lindex $codes 0] != [lindex $codes end]} {
+        error "the weight windows do not end with their first code again: $codes"
     }
-    dict set result w5_mv [expr {1e3 * ([dict get $steps n32] - $zero)}]
+    set steps [dict create]
+    foreach code [lrange $codes 0 end-1] step [lrange $weights 0 end-1] {
+        if {[dict exists $steps $code]} { error "two weight windows with code $code" }
+        dict set steps $code $step
+    }
+    foreach code [concat $::source_codes 31 $::sink_codes] {
+        if {![dict exists $steps $code]} { error "no weight window with code $code" }
+    }
+    if {[dict size $steps] != 11} { error "weight windows with other codes: [dict keys $steps]" }
+
+    # weights against the p+ transfer's code-32 window, in whose state they are taken
+    set z [dict get $zero p]
+    foreach bit {0 1 2 3 4} code $::source_codes {
+        dict set result wp${bit}_mv [expr {[dict get $steps $code] - $z}]
+    }
+    dict set result wnx_mv [expr {[dict get $steps 31] - $z}]
+    foreach bit {0 1 2 3 4} code $::sink_codes {
+        dict set result wn${bit}_mv [expr {[dict get $steps $code] - [dict get $steps 31]}]
+    }
+
+    # The reference window must not have moved: a DAC whose lines a code edge disturbs gives
+    # another step the second time. Its LSB is the mean size of a unit's step, whatever its
+    # sign, so that a DAC with a dead or reversed half still has one.
+    set lsb 0.0
+    foreach name {wp0 wp1 wp2 wp3 wp4 wn0 wn1 wn2 wn3 wn4 wnx} {
+        set lsb [expr {$lsb + abs([dict get $result ${name}_mv]) / 63.0}]
+    }
+    if {!($lsb > 0)} { error "the DAC gives no step at any code" }
+    set drift [expr {([lindex $weights end] - [lindex $weights 0]) / $lsb}]
+    if {abs($drift) > $::reference_limit_lsb} {
+        error "the reference window of code [lindex $codes 0] moved by [format %.3f $drift] LSB"
+    }
 
     # comparator threshold: the offset between the highest input that gave 0 and the lowest
     # that gave 1, which must lie above it
+    set t [measure::column $comparator_table time]
+    foreach name $::comparator_names {
+        set $name [measure::column $comparator_table $name]
+    }
+    set half [expr {[lindex $vddl end] / 2.0}]
     set low ""
     set high ""
     foreach t_latch [measure::crossings $t $clatch $half rise] {
@@ -86,14 +140,27 @@ proc offset_parameters {table} {
     if {$low eq "" || $high eq ""} { error "the comparator gave one decision throughout, so its threshold lies outside the search" }
     if {$low >= $high} { error "comparator decisions out of order: 0 at [expr {$low * 1e3}] mV, 1 at [expr {$high * 1e3}] mV" }
     dict set result cmp_mv [expr {1e3 * ($low + $high) / 2.0}]
+
+    # the column without its DAC, and the DAC's own zero
+    dict set result own_offset_n_mv [expr {[dict get $result off_n_mv] - [dict get $zero n]}]
+    dict set result own_offset_p_mv [expr {[dict get $result off_p_mv] - [dict get $zero p]}]
+    dict set result dac_zero_mv [dict get $zero n]
+    dict set result dac_zero_p_mv [dict get $zero p]
+    dict set result lsb_mv $lsb
+    dict set result dac_zero_lsb [expr {[dict get $zero n] / $lsb}]
+    dict set result reference_drift_lsb $drift
     return $result
 }
+
+# the names that the model reads
+set model_names {off_n_mv off_p_mv wp0_mv wp1_mv wp2_mv wp3_mv wp4_mv wn0_mv wn1_mv wn2_mv
+    wn3_mv wn4_mv wnx_mv cmp_mv}
 
 proc write_parameters {path parameters} {
     set handle [open $path w]
     puts $handle "# offset parameters of one seed from bench/offset_seed.spice, written by measure/offset_model.tcl"
-    dict for {name value} $parameters {
-        puts $handle [format "%s = %.6f" $name $value]
+    foreach name $::model_names {
+        puts $handle [format "%s = %.6f" $name [dict get $parameters $name]]
     }
     close $handle
 }
@@ -120,34 +187,14 @@ proc offset_run {root model} {
     }
     set dir $::env(SIGNOFF_DIR)
 
-    # the template with the corner's header and cells after its title line
-    set handle [open [file join $root bench offset_seed.spice]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [open [file join $dir offset_seed.spice] w]
-    puts $deck [lindex $lines 0]
-    puts $deck ".include $::env(SIGNOFF_HEADER)"
-    puts $deck ".include $::env(SIGNOFF_NETLIST)"
-    puts $deck [join [lrange $lines 1 end] \n]
-    close $deck
     model_init $dir
-
-    # a failed run, or one that wrote no record, stops here
-    set start [clock milliseconds]
-    set status [catch {exec /usr/bin/time -f "cpu %U %S" -o [file join $dir cpu.txt] \
-        ngspice -b offset_seed.spice > [file join $dir ngspice.log] 2>@1} message]
-    if {$status} { error "ngspice failed: $message (see [file join $dir ngspice.log])" }
-    set handle [open [file join $dir ngspice.log]]
-    set log [read $handle]
-    close $handle
-    if {[regexp -nocase -line {^.*(error|timestep too small|aborted).*$} $log line]} {
-        error "ngspice: $line"
+    set cpu 0.0
+    foreach name {offset_seed offset_comparator} {
+        set cpu [expr {$cpu + [run_deck $root $dir $name]}]
     }
-    set handle [open [file join $dir cpu.txt]]
-    set cpu [lrange [lindex [split [string trim [read $handle]] \n] end] 1 2]
-    close $handle
-
-    set parameters [offset_parameters [measure::read_wrdata [file join $dir offset.dat] $::offset_names]]
+    set parameters [offset_parameters \
+        [measure::read_wrdata [file join $dir offset.dat] $::core_names] \
+        [measure::read_wrdata [file join $dir comparator.dat] $::comparator_names]]
     set params_path [file join $dir offset.params]
     write_parameters $params_path $parameters
 
@@ -158,8 +205,42 @@ proc offset_run {root model} {
     foreach name {residual_n_mv residual_p_mv untrimmed_n_mv untrimmed_p_mv code} {
         measure::print $name [dict get $figures $name]
     }
-    dict for {name value} $parameters { measure::print $name $value }
-    measure::print spice_cpu_s [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
+    foreach name {own_offset_n_mv own_offset_p_mv dac_zero_mv dac_zero_p_mv dac_zero_lsb cmp_mv
+                  lsb_mv reference_drift_lsb} {
+        measure::print $name [dict get $parameters $name]
+    }
+    foreach name [lrange $::model_names 2 end-1] { measure::print $name [dict get $parameters $name] }
+    measure::print spice_cpu_s $cpu
+}
+
+# One deck of bench/ with the corner's header and cells after its title line; returns its CPU
+# seconds. A failed run, or one whose log names an error, stops here.
+proc run_deck {root dir name} {
+    set handle [open [file join $root bench $name.spice]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set deck [open [file join $dir $name.spice] w]
+    puts $deck [lindex $lines 0]
+    puts $deck ".include $::env(SIGNOFF_HEADER)"
+    puts $deck ".include $::env(SIGNOFF_NETLIST)"
+    puts $deck [join [lrange $lines 1 end] \n]
+    close $deck
+
+    set log_path [file join $dir $name.log]
+    set cpu_path [file join $dir $name.cpu]
+    set status [catch {exec /usr/bin/time -f "cpu %U %S" -o $cpu_path \
+        ngspice -b $name.spice > $log_path 2>@1} message]
+    if {$status} { error "ngspice failed on $name: $message (see $log_path)" }
+    set handle [open $log_path]
+    set log [read $handle]
+    close $handle
+    if {[regexp -nocase -line {^.*(error|timestep too small|aborted).*$} $log line]} {
+        error "ngspice on $name: $line"
+    }
+    set handle [open $cpu_path]
+    set cpu [lrange [lindex [split [string trim [read $handle]] \n] end] 1 2]
+    close $handle
+    return [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
 }
 
 # the kit's compiled models, which a command bench loads itself

@@ -2,8 +2,9 @@
 // cells gate the clock with en, hold the logic in reset until two gated clocks after en rises
 // and clamp its outputs low while en is low. The CDS amplifier, the trim DAC and the comparator
 // follow the switch phases as equations: each junction's transfer with its follower, Cs/Cf, the
-// summing node's parasitic and the OTA's finite gain, each transfer's own offset, the DAC's six
-// weights in the window, and the comparator's offset and seeded decision noise at each strobe.
+// summing node's parasitic and the OTA's finite gain, each transfer's offset at code 32, the
+// sign-magnitude DAC's unit weights in the window, and the comparator's offset and seeded
+// decision noise at each strobe.
 `timescale 1ns / 1ps
 
 module column_model (
@@ -43,17 +44,22 @@ module column_model (
 
   // Decision noise, output-referred: the column output noise that the noise bench estimated
   // at slow_hot, 546.5 uV (the highest of its corners in the results of the CI run of 46062fc),
-  // with the comparator's own 0.20 mV from the offset budget (alncolumntrim architecture,
-  // Budgets), in power.
+  // with the comparator's own 0.203 mV, the highest of the threshold bench's estimates from
+  // .noise (fast_hot), in power.
   // The plan's 0.37 mV (design review of the plan, finding 9) took 0.31 mV for the column, which
   // the noise bench has since exceeded; one figure serves every corner, so the model takes the
   // worst one.
-  localparam real DECISION_SIGMA_MV = 0.582;
+  localparam real DECISION_SIGMA_MV = 0.583;
 
-  // parameters from the parameter file, output-referred offsets and weights in mV
+  // parameters from the parameter file, output-referred offsets and weights in mV: each
+  // transfer's offset with a code-32 window, and each DAC bit's step against code 32, the
+  // sourcing PMOS bits (wp, negative), the sinking NMOS bits (wn, positive) and the extra
+  // NMOS unit that the sinking half always adds (wnx)
   real off_n_mv = NOT_GIVEN;
   real off_p_mv = NOT_GIVEN;
-  real w_mv[0:5] = '{NOT_GIVEN, NOT_GIVEN, NOT_GIVEN, NOT_GIVEN, NOT_GIVEN, NOT_GIVEN};
+  real wp_mv[0:4] = '{NOT_GIVEN, NOT_GIVEN, NOT_GIVEN, NOT_GIVEN, NOT_GIVEN};
+  real wn_mv[0:4] = '{NOT_GIVEN, NOT_GIVEN, NOT_GIVEN, NOT_GIVEN, NOT_GIVEN};
+  real wnx_mv = NOT_GIVEN;
   real cmp_mv = NOT_GIVEN;
   real a_sf_n = NOT_GIVEN;
   real a_sf_p = NOT_GIVEN;
@@ -132,10 +138,12 @@ module column_model (
   assign gain_n = (cs_n_ff / cf_ff) * a_sf_n / (1.0 + (cs_n_ff + cf_ff + csum_ff) / (a0 * cf_ff));
   assign gain_p = (cs_p_ff / cf_ff) * a_sf_p / (1.0 + (cs_p_ff + cf_ff + csum_ff) / (a0 * cf_ff));
 
-  // DAC charge of one window, output-referred; code 32 is the untrimmed point
+  // DAC charge of one window against code 32, output-referred:
+  //   dac(c) = c5 ? sum c_i wp_i : wnx + sum (1 - c_i) wn_i
   function automatic real dac_mv_of(input logic [5:0] value);
-    dac_mv_of = 0.0;
-    for (int i = 0; i < 6; i++) dac_mv_of += (real'(value[i]) - (i == 5 ? 1.0 : 0.0)) * w_mv[i];
+    dac_mv_of = value[5] ? 0.0 : wnx_mv;
+    for (int i = 0; i < 5; i++) dac_mv_of += value[5] ? real'(value[i]) * wp_mv[i]
+                                                       : real'(!value[i]) * wn_mv[i];
   endfunction
 
   // output change of a junction's transfer, V. A column that has not moved adds nothing, so a
@@ -218,12 +226,17 @@ module column_model (
   task automatic set_parameter(input string path, input string name, input real value);
     if (name == "off_n_mv" && off_n_mv != off_n_mv) off_n_mv = value;
     else if (name == "off_p_mv" && off_p_mv != off_p_mv) off_p_mv = value;
-    else if (name == "w0_mv" && w_mv[0] != w_mv[0]) w_mv[0] = value;
-    else if (name == "w1_mv" && w_mv[1] != w_mv[1]) w_mv[1] = value;
-    else if (name == "w2_mv" && w_mv[2] != w_mv[2]) w_mv[2] = value;
-    else if (name == "w3_mv" && w_mv[3] != w_mv[3]) w_mv[3] = value;
-    else if (name == "w4_mv" && w_mv[4] != w_mv[4]) w_mv[4] = value;
-    else if (name == "w5_mv" && w_mv[5] != w_mv[5]) w_mv[5] = value;
+    else if (name == "wp0_mv" && wp_mv[0] != wp_mv[0]) wp_mv[0] = value;
+    else if (name == "wp1_mv" && wp_mv[1] != wp_mv[1]) wp_mv[1] = value;
+    else if (name == "wp2_mv" && wp_mv[2] != wp_mv[2]) wp_mv[2] = value;
+    else if (name == "wp3_mv" && wp_mv[3] != wp_mv[3]) wp_mv[3] = value;
+    else if (name == "wp4_mv" && wp_mv[4] != wp_mv[4]) wp_mv[4] = value;
+    else if (name == "wn0_mv" && wn_mv[0] != wn_mv[0]) wn_mv[0] = value;
+    else if (name == "wn1_mv" && wn_mv[1] != wn_mv[1]) wn_mv[1] = value;
+    else if (name == "wn2_mv" && wn_mv[2] != wn_mv[2]) wn_mv[2] = value;
+    else if (name == "wn3_mv" && wn_mv[3] != wn_mv[3]) wn_mv[3] = value;
+    else if (name == "wn4_mv" && wn_mv[4] != wn_mv[4]) wn_mv[4] = value;
+    else if (name == "wnx_mv" && wnx_mv != wnx_mv) wnx_mv = value;
     else if (name == "cmp_mv" && cmp_mv != cmp_mv) cmp_mv = value;
     else if (name == "a_sf_n" && a_sf_n != a_sf_n) a_sf_n = value;
     else if (name == "a_sf_p" && a_sf_p != a_sf_p) a_sf_p = value;
@@ -263,7 +276,9 @@ module column_model (
   task automatic require_offsets();
     require("off_n_mv", off_n_mv);
     require("off_p_mv", off_p_mv);
-    for (int i = 0; i < 6; i++) require($sformatf("w%0d_mv", i), w_mv[i]);
+    for (int i = 0; i < 5; i++) require($sformatf("wp%0d_mv", i), wp_mv[i]);
+    for (int i = 0; i < 5; i++) require($sformatf("wn%0d_mv", i), wn_mv[i]);
+    require("wnx_mv", wnx_mv);
     require("cmp_mv", cmp_mv);
   endtask
 
@@ -287,17 +302,25 @@ module column_model (
   task automatic zero_offsets_not_given();
     if (off_n_mv != off_n_mv) off_n_mv = 0.0;
     if (off_p_mv != off_p_mv) off_p_mv = 0.0;
-    for (int i = 0; i < 6; i++) if (w_mv[i] != w_mv[i]) w_mv[i] = 0.0;
+    for (int i = 0; i < 5; i++) if (wp_mv[i] != wp_mv[i]) wp_mv[i] = 0.0;
+    for (int i = 0; i < 5; i++) if (wn_mv[i] != wn_mv[i]) wn_mv[i] = 0.0;
+    if (wnx_mv != wnx_mv) wnx_mv = 0.0;
     if (cmp_mv != cmp_mv) cmp_mv = 0.0;
   endtask
 
-  task automatic set_offsets(input real off_n, input real off_p, input real w0, input real w1,
-                             input real w2, input real w3, input real w4, input real w5,
-                             input real comparator);
+  task automatic set_offsets(input real off_n, input real off_p, input real comparator);
     off_n_mv = off_n;
     off_p_mv = off_p;
-    w_mv = '{w0, w1, w2, w3, w4, w5};
     cmp_mv = comparator;
+  endtask
+
+  // one DAC weight, mV: kind "p" for a sourcing bit, "n" for a sinking bit, "x" for the extra
+  // sinking unit (bit ignored)
+  task automatic set_weight(input byte kind, input int bit_index, input real value);
+    if (kind == "p") wp_mv[bit_index] = value;
+    else if (kind == "n") wn_mv[bit_index] = value;
+    else if (kind == "x") wnx_mv = value;
+    else $fatal(1, "column_model: no DAC weight of kind %c", kind);
   endtask
 
   task automatic set_gains(input real follower_n, input real follower_p, input real open_loop,

@@ -6,7 +6,9 @@ source [file join $root measure column.tcl]
 # node has integrated `dark_p` volts, and a lit read follow ready; the p+ read carries its own
 # offset `offset_p`. Before enable the latch inputs sit at 1.5 V (outside the figure's span);
 # after it they peak at `lp_peak` during calibration and at `lm_peak` during the lit read.
-proc synthetic_column {offset lsb threshold gain_n gain_p offset_p {dark_p 0.002} {lp_peak 1.05} {lm_peak 1.1}} {
+# The monitor's search takes `decisions` decisions, and the record shows the one numbered `wrong`
+# inverted while the search goes on as if it were right.
+proc synthetic_column {offset lsb threshold gain_n gain_p offset_p {dark_p 0.002} {lp_peak 1.05} {lm_peak 1.1} {decisions 8} {wrong -1}} {
     set vddl 1.2
     set vref 1.4
     set t_en 0.5e-6
@@ -40,14 +42,19 @@ proc synthetic_column {offset lsb threshold gain_n gain_p offset_p {dark_p 0.002
     }
     set t_lit_end [dict get [lindex $reads 1] t_sp]
 
-    # monitor after the reads: vcmp ramps from vref - 4 mV in 0.25 mV steps
+    # monitor after the reads: a binary search of vcmp as the bench runs it, from vref in
+    # steps of 2 mV halving each time
     set t_monitor [expr {$t_lit_end + 3e-6}]
-    for {set step 0} {$step < 32} {incr step} {
-        set vcmp [expr {$vref - 4e-3 + $step * 0.25e-3}]
-        lappend strobes [list [expr {$t_monitor + $step * 0.5e-6}] $final_code $vout_final $vcmp \
-            [expr {$vout_final - $vcmp > $threshold}]]
+    set vcmp $vref
+    set step 2e-3
+    for {set index 0} {$index < $decisions} {incr index} {
+        set decision [expr {$vout_final - $vcmp > $threshold}]
+        lappend strobes [list [expr {$t_monitor + $index * 0.5e-6}] $final_code $vout_final $vcmp \
+            [expr {$decision != ($index == $wrong)}]]
+        set vcmp [expr {$decision ? $vcmp + $step : $vcmp - $step}]
+        set step [expr {$step / 2}]
     }
-    set t_end [expr {$t_monitor + 32 * 0.5e-6}]
+    set t_end [expr {$t_monitor + $decisions * 0.5e-6}]
 
     set rows {}
     for {set t 0.0} {$t <= $t_end} {set t [expr {$t + 10e-9}]} {
@@ -142,8 +149,8 @@ set figures [figures_of $table]
 check_near "ready time" [dict get $figures ready_us] 20.2 0.02
 check_near "LSB" [dict get $figures lsb_mv] 1.1 0.01
 check "final code" {[dict get $figures final_code] == $code}
-check_near "comparator threshold" [dict get $figures comparator_offset_mv] 0.4 0.13
-check_near "calibration error" [dict get $figures cal_error_lsb] $expected 0.12
+check_near "comparator threshold" [dict get $figures comparator_offset_mv] 0.4 0.02
+check_near "calibration error" [dict get $figures cal_error_lsb] $expected 0.02
 check_near "n-well gain" [dict get $figures read_gain_n] 0.95 0.002
 check_near "p+ gain" [dict get $figures read_gain_p] 0.90 0.002
 check_near "smaller gain, p+ smaller" [dict get $figures read_gain_min] 0.90 0.002
@@ -156,16 +163,40 @@ check_near "power over the lit read" [dict get $figures read_uw] 150.0 1.0
 lassign [synthetic_column -12.0e-3 0.9e-3 -1.6e-3 0.80 0.97 4.5e-3 0.002 1.15 1.0] table expected code
 set figures [figures_of $table]
 check_near "smaller gain, n-well smaller" [dict get $figures read_gain_min] 0.80 0.002
-check_near "negative threshold" [dict get $figures comparator_offset_mv] -1.6 0.13
-check_near "calibration error, second case" [dict get $figures cal_error_lsb] $expected 0.15
+check_near "negative threshold" [dict get $figures comparator_offset_mv] -1.6 0.02
+check_near "calibration error, second case" [dict get $figures cal_error_lsb] $expected 0.03
 check_near "untrimmed offset" [dict get $figures untrimmed_mv] 12.0 0.01
 check_near "latch input, lp higher during calibration" [dict get $figures latch_input_max_v] 1.15 0.001
 check_near "positive p+ dark offset" [dict get $figures dark_offset_p_mv] 4.5 0.05
 
-# a record whose comparator never changes over the ramp must fail
-# an offset beyond the DAC range leaves the comparator at 1 over the whole ramp
+# a record whose comparator never changes over the search must fail
+# an offset beyond the DAC range leaves the comparator at 1 over the whole search
 lassign [synthetic_column 40e-3 0.5e-3 0 0.95 0.90 0] table expected code
-check_error "threshold outside the ramp" { figures_of $table }
+check_error "threshold outside the search" { figures_of $table }
+
+# a search cut short after four decisions brackets the threshold to 0.25 mV, over 0.1 LSB
+lassign [synthetic_column 7.3e-3 1.1e-3 0.4e-3 0.95 0.90 -3.2e-3 0.002 1.05 1.1 4] table expected code
+check_error "search too coarse" { figures_of $table }
+
+# a record in which the third decision contradicts the later ones by 0.25 mV
+lassign [synthetic_column 7.3e-3 1.1e-3 0.4e-3 0.95 0.90 -3.2e-3 0.002 1.05 1.1 8 2] table expected code
+check_error "contradicting decisions" { figures_of $table }
+
+# Recorded columns in tests/cases, written from synthetic_column with the rows in which nothing
+# changes left out: LSB 0.8 mV and the threshold at +0.3 mV (offset +5.37 mV, gains 0.95 and
+# 0.90, p+ offset -3.2 mV), and at -0.3 mV (offset -6.53 mV, gains 0.90 and 0.93, p+ offset
+# +2.0 mV). The calibrated outputs sit 0.2700 mV and 0.1700 mV from the threshold.
+set case_dir [file join $root tests cases]
+set figures [figures_of [measure::read_wrdata [file join $case_dir column_threshold_plus.dat] $::names]]
+check_near "recorded threshold at +0.3 mV" [dict get $figures comparator_offset_mv] 0.3 0.02
+check_near "recorded calibration error, +0.3 mV" [dict get $figures cal_error_lsb] 0.3375 0.03
+set figures [figures_of [measure::read_wrdata [file join $case_dir column_threshold_minus.dat] $::names]]
+check_near "recorded threshold at -0.3 mV" [dict get $figures comparator_offset_mv] -0.3 0.02
+check_near "recorded calibration error, -0.3 mV" [dict get $figures cal_error_lsb] 0.2125 0.03
+
+# the +0.3 mV record with one row short of a number, and a record that is not there
+check_error "garbled record" { measure::read_wrdata [file join $case_dir column_garbled.dat] $::names }
+check_error "missing record" { measure::read_wrdata [file join $case_dir column_none.dat] $::names }
 
 # a record with one read only must fail
 lassign [synthetic_column 7.3e-3 1.1e-3 0.4e-3 0.95 0.90 -3.2e-3] table expected code

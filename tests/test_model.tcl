@@ -28,12 +28,13 @@ proc model_fails {params mode args} {
     return [expr {$status && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"}]
 }
 
-# Offsets, mV. With weights of -8 mV a step, code c puts vout - vref at off_n - 8 (c - 32),
-# and the comparator keeps a bit while that is above cmp_mv: 92.3 - 8 (c - 32) > 8.3, so
-# c < 42.5. The SAR tries 32, 48, 40, 44, 42, 43 with margins 84, -44, 20, -12, 4, -4 mV,
-# each at least 6.8 sigma of the 0.582 mV decision noise, and ends at code 42, a trim of
-# -80 mV. Weights of -1 mV a step leave the last decisions 0.5 mV at best, which the noise
-# decides. A threshold of the wrong sign ends at 44, a threshold left out at 43.
+# Offsets, mV. With sourcing weights wp_i = -8 * 2^i and sinking weights wn_i = 8 * 2^i plus an
+# extra unit of 8, code c puts vout - vref at off_n - 8 (c - 32) on either side of code 32, and
+# the comparator keeps a bit while that is above cmp_mv: 92.3 - 8 (c - 32) > 8.3, so c < 42.5.
+# The SAR tries 32, 48, 40, 44, 42, 43 with margins 84, -44, 20, -12, 4, -4 mV, each at least
+# 6.8 sigma of the 0.582 mV decision noise, and ends at code 42, a trim of -80 mV. Weights of
+# -1 mV a step leave the last decisions 0.5 mV at best, which the noise decides. A threshold of
+# the wrong sign ends at 44, a threshold left out at 43.
 foreach seed {1 2 3} {
     set figures [model_figures model_offset.params offset +seed=$seed]
     check "code, seed $seed" {[dict get $figures code] == 42}
@@ -44,6 +45,17 @@ foreach seed {1 2 3} {
     check_near "same trim in both transfers, seed $seed" \
         [expr {[dict get $figures residual_p_mv] - [dict get $figures untrimmed_p_mv]}] \
         [expr {[dict get $figures residual_n_mv] - [dict get $figures untrimmed_n_mv]}] 1e-3
+}
+
+# A negative offset, trimmed by the sinking half, whose units weigh 16 mV against the sourcing
+# half's 8: code c < 32 gives 16 (32 - c), wnx included. With off_n = -191.7 the SAR tries 32,
+# 16, 24, 20, 18, 19 with margins -200, 56, -72, -8, 24, 8 mV and ends at 19, a trim of
+# +208 mV. The sourcing weights in their place end at 6, and the extra unit left out ends at 18.
+foreach seed {1 2} {
+    set figures [model_figures model_offset_sink.params offset +seed=$seed]
+    check "sinking half: code, seed $seed" {[dict get $figures code] == 19}
+    check_near "sinking half: residual n-well, seed $seed" [dict get $figures residual_n_mv] 16.3 1e-3
+    check_near "sinking half: residual p+, seed $seed" [dict get $figures residual_p_mv] 245.45 1e-3
 }
 
 # weights of the wrong sign: every trial is above the threshold, so the SAR runs to 63

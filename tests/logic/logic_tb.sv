@@ -59,12 +59,17 @@ module logic_tb;
 
   // the column's figures as this bench drew them
   real off_n_mv, off_p_mv, cmp_mv;
-  real w_mv[0:5];
+  real wp_mv[0:4];
+  real wn_mv[0:4];
+  real wnx_mv;
   real gain_n, gain_p;
 
+  // sign-magnitude DAC against code 32: sourcing bits above it, sinking bits and the extra
+  // unit below it
   function automatic real dac_mv_of(input logic [5:0] value);
-    dac_mv_of = 0.0;
-    for (int i = 0; i < 6; i++) dac_mv_of += (real'(value[i]) - (i == 5 ? 1.0 : 0.0)) * w_mv[i];
+    dac_mv_of = value[5] ? 0.0 : wnx_mv;
+    for (int i = 0; i < 5; i++) dac_mv_of += value[5] ? real'(value[i]) * wp_mv[i]
+                                                       : real'(!value[i]) * wn_mv[i];
   endfunction
 
   function automatic real absolute(input real x);
@@ -72,8 +77,12 @@ module logic_tb;
   endfunction
 
   task automatic load_column();
-    dut.set_offsets(off_n_mv, off_p_mv, w_mv[0], w_mv[1], w_mv[2], w_mv[3], w_mv[4], w_mv[5],
-                    cmp_mv);
+    dut.set_offsets(off_n_mv, off_p_mv, cmp_mv);
+    for (int i = 0; i < 5; i++) begin
+      dut.set_weight("p", i, wp_mv[i]);
+      dut.set_weight("n", i, wn_mv[i]);
+    end
+    dut.set_weight("x", 0, wnx_mv);
   endtask
 
   // every clock, sampled at its end as a flop would: outputs known, clamped while en is low,
@@ -146,15 +155,15 @@ module logic_tb;
   // Enables the column and checks a fresh calibration. The SAR's final code c must leave
   // e = off_n + dac(c) - cmp_mv (the output against the comparator's threshold) within
   //   -N < e <= G + N, unless the code ended at 0 (below) or at 63 (above),
-  // where N is the largest decision noise drawn at the six deciding strobes, and G, the one
-  // LSB of this column's DAC, is the largest gap the search can leave: the larger of bit 0's
-  // weight and each bit's weight less the sum of the bits below it (1 LSB for a binary DAC).
-  // A kept bit had e + noise > 0, and the last cleared bit k had e + noise <= 0 with every
-  // bit below it then kept, which gives the two bounds.
+  // where N is the largest decision noise drawn at the six deciding strobes, and G is the
+  // largest step dac(c) - dac(c + 1) between neighbouring codes (1 LSB for a binary DAC). The
+  // final code is the trial of the last kept bit, which had e + noise > 0, and the last
+  // cleared bit k had e + noise <= 0 at the trial c + 1, with every bit below it then kept,
+  // which gives the two bounds.
   task automatic calibrate(input string column);
     realtime enabled;
     integer clocks;
-    real e, largest_gap, below;
+    real e, largest_gap;
     logic [5:0] final_code;
     @(negedge clk);
     en = 1'b1;
@@ -186,12 +195,10 @@ module logic_tb;
     check(first_trial === 6'b100000, $sformatf("%s: first trial code %b", column, first_trial));
     final_code = code;
     e = off_n_mv + dac_mv_of(final_code) - cmp_mv;
-    largest_gap = -w_mv[0];
-    below = -w_mv[0];
-    for (int i = 1; i < 6; i++) begin
-      if (-w_mv[i] - below > largest_gap) largest_gap = -w_mv[i] - below;
-      below += -w_mv[i];
-    end
+    largest_gap = 0.0;
+    for (int c = 0; c < 63; c++)
+      if (dac_mv_of(6'(c)) - dac_mv_of(6'(c + 1)) > largest_gap)
+        largest_gap = dac_mv_of(6'(c)) - dac_mv_of(6'(c + 1));
     check((e > -decision_noise_mv - ROUNDING_MV || final_code == 0) &&
               (e <= largest_gap + decision_noise_mv + ROUNDING_MV || final_code == 63),
           $sformatf("%s: code %0d leaves %0.3f mV, bounds -%0.3f and %0.3f + %0.3f", column,
@@ -258,10 +265,10 @@ module logic_tb;
     check(strobes == earlier, $sformatf("%s: %0d strobes", what, strobes - earlier));
   endtask
 
-  // columns as the design expects them: a DAC scale within 5 %, units matched to 3.5 %, the
-  // comparator's offset of 0.3 mV sigma, the p+ offset a few mV from the n-well one; the
-  // n-well offset first as planned (a few mV of shared injection and 1.5 mV sigma), then over
-  // the whole range, then near and beyond its ends (about -32 mV and +31 mV)
+  // columns as the design expects them: each DAC half's scale within 5 %, units matched to
+  // 3.5 %, the comparator's offset of 0.3 mV sigma, the p+ offset a few mV from the n-well
+  // one; the n-well offset first as planned (a few mV of shared injection and 1.5 mV sigma),
+  // then over the whole range, then near and beyond its ends (about -32 mV and +31 mV)
   integer draw_seed = 20261223;
   real ends_mv[0:11] = '{-45.0, -36.0, -33.0, -32.0, -31.0, -29.0, 29.0, 30.0, 31.0, 32.0, 36.0,
                          45.0};
@@ -275,10 +282,14 @@ module logic_tb;
   endfunction
 
   task automatic draw_column(input integer k);
-    real scale;
-    scale = 1.0 + 0.05 * gaussian();
-    for (int i = 0; i < 6; i++)
-      w_mv[i] = -(2.0 ** i) * scale * (1.0 + 0.035 / $sqrt(2.0 ** i) * gaussian());
+    real scale_p, scale_n;
+    scale_p = 1.0 + 0.05 * gaussian();
+    scale_n = 1.0 + 0.05 * gaussian();
+    for (int i = 0; i < 5; i++) begin
+      wp_mv[i] = -(2.0 ** i) * scale_p * (1.0 + 0.035 / $sqrt(2.0 ** i) * gaussian());
+      wn_mv[i] = (2.0 ** i) * scale_n * (1.0 + 0.035 / $sqrt(2.0 ** i) * gaussian());
+    end
+    wnx_mv = scale_n * (1.0 + 0.035 * gaussian());
     cmp_mv = 0.3 * gaussian();
     if (k < 40) off_n_mv = 3.0 + 1.5 * gaussian();
     else if (k < 52) off_n_mv = uniform(-30.0, 30.0);
@@ -290,7 +301,9 @@ module logic_tb;
   task automatic nominal_column();
     off_n_mv = 3.7;
     off_p_mv = 1.2;
-    w_mv = '{-1.03, -1.96, -4.08, -7.85, -16.3, -31.4};
+    wp_mv = '{-1.03, -1.96, -4.08, -7.85, -16.3};
+    wn_mv = '{0.98, 2.03, 3.94, 8.1, 15.7};
+    wnx_mv = 1.02;
     cmp_mv = 0.31;
     load_column();
     dut.set_gains(0.83, 0.88, 2000.0, 300.0, 300.0, 300.0, 60.0);
