@@ -30,7 +30,7 @@ synth: build/synth/column_logic.spice
 
 # the drawn core from its script, a few seconds
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-build/layout/cds_core.gds: layout/cds_core.tcl
+build/layout/cds_core.gds: layout/cds_core.tcl circuit/trim_dac.spice circuit/cds_core.spice
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/cds_core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }

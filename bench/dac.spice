@@ -4,10 +4,11 @@ trim_dac bench: all 64 codes through the core's window into the summing node, DN
 * repeats the same code's window B 14 clocks after A, as the logic leads a code in calibration.
 * Cf integrates over 8 blocks at a time (at most about 0.3 V of output), and the amplifier
 * returns to unity gain at the start of each group, a microsecond ahead of its first window.
-* The run starts powered down: pd falls at 0.2 us with the reference current, the start-up
-* boost drives the gate lines for 2 us, and the first block starts 4 us after pd falls, as the
-* logic's start-up wait, so code 0's history also holds the gate lines' start. The column lines
-* are static.
+* The run starts powered down: pd falls at 0.2 us with the reference current and the start-up
+* boost drives the gate lines for 2 us. The first block starts 20 us after pd falls. On the
+* drawn core the cascode sources carry 13 to 110 fF of wiring, which bit 0's 1.4 nA settles
+* with a time constant near 3 us after power-up, and the codes here start from bit 0, where
+* calibration reaches bit 0 last, 14 us after its first window. The column lines are static.
 *   clock  0    az rises, fb falls (first block of a group only)
 *          2    az falls
 *          3    fb rises
@@ -18,7 +19,7 @@ trim_dac bench: all 64 codes through the core's window into the summing node, DN
 .param tc = 100n
 .param te = 2n
 .param tb = {32*tc}
-.param t0 = 4.2u
+.param t0 = 20.2u
 
 * supplies through their source resistance, decoupled, up from 0 V in 20 ns
 vvdd vdd_src 0 pwl(0 0 20n {vdd})
@@ -117,9 +118,9 @@ xcload vout 0 cap_cmim w=25.8u l=25.8u
 .options klu
 .control
 save v(vout)
-tran 100n 209u
+tran 100n 225u
 let tc = 100n
-let t0 = 4.2u
+let t0 = 20.2u
 let tb = 32*tc
 
 * steps of each code's two windows, each read from 5 ns before its window to 5 clocks on

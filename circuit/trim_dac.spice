@@ -35,18 +35,20 @@ XMDNC ncas ncas vss vss sg13_hv_nmos w=2.5u l=4u ng=5 as=0.51p ad=0.425p ps=6.08
 
 * start-up drive for the first 2 us after en
 * The feeds alone would slew the unit lines (about 1.2 and 2 pF) for a few microseconds. Twice
-* the feed into a diode of twice the W/L brings the lines near their own level; the
-* diodes sit on nodes of their own, switched onto the lines, so they load the lines only while
-* the boost lasts, and what is left at release settles in the 2 us before the first window.
+* the feed into a diode of twice the W/L brings the lines near their own level, and what is
+* left at release settles in the 2 us before the first window. The boost diodes keep their
+* gates on the lines and only their drains switched: with gate and drain on a node of their
+* own, that node floated after the boost and drifted for microseconds, and the drawn core's
+* coupling carried the drift onto the lines.
 XMFPB fpb nb vss vss sg13_hv_nmos w=4u l=3.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMFPBS pna boost fpb vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMDPB dpb dpb vdd vdd sg13_hv_pmos w=21u l=2u ng=7 as=4.08p ad=3.57p ps=27.2u pd=23.6u
+XMDPB dpb pna vdd vdd sg13_hv_pmos w=21u l=2u ng=7 as=4.08p ad=3.57p ps=27.2u pd=23.6u
 * small, little injection at release
 XMDPBS dpb boostb pna vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * as on pna, diode of L=2u, whose drift matters only during the boost
 XMFNB fnb pb vdd vdd sg13_hv_pmos w=8u l=3.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMFNBS nna boostb fnb vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMDNB dnb dnb vss vss sg13_hv_nmos w=9u l=2u ng=4 as=1.83p ad=1.53p ps=13.6u pd=10.6u
+XMDNB dnb nna vss vss sg13_hv_nmos w=9u l=2u ng=4 as=1.83p ad=1.53p ps=13.6u pd=10.6u
 * small, little injection at release
 XMDNBS dnb boost nna vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

@@ -63,7 +63,7 @@ Ports
    * - vcmp
      - in
      - 3.3 V
-     - comparator reference; tied to vref on chip, ramped by a test bench in monitor mode
+     - comparator reference; tied to vref on chip, moved by a test bench in monitor mode
    * - clk
      - in
      - 1.2 V
@@ -181,8 +181,9 @@ Comparator monitor
 
 With test high after ready, the column holds its last calibration transfer and strobes the
 comparator every five clocks, its latch-side plates clamped around each strobe. A test bench
-ramps vcmp and reads cmp to find the comparator's threshold, which is how the whole-column
-bench compares a mismatch seed's calibration with its own comparator.
+moves vcmp in a binary search between strobes and reads cmp to find the comparator's
+threshold to a few tens of uV, which is how the whole-column bench compares a mismatch seed's
+calibration with its own comparator.
 
 Power-down
 ~~~~~~~~~~
@@ -257,4 +258,4 @@ extracted core a seed at tt (doc/fpn.rst).
 .. image:: cds_core_layout.png
    :width: 560
 
-The drawn core: CDS amplifier, OTA, trim DAC and level shifters, 240 um by 690 um.
+The drawn core: CDS amplifier, OTA, trim DAC and level shifters, 266 um by 637 um.

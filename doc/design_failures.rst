@@ -240,10 +240,9 @@ Offset deck stops at the fast corner
 
 In the CI run of commit 601df26, one of the 120 offset_model decks (fast_hot, sample 15)
 stopped at 15.1 us with timestep too small at node vdd, so the residual offset rows got no
-figure. The deck feeds vdd through 1 ohm with only the devices' capacitance on it, the case
-that the kit notes give for such stops, and a real supply has decoupling. The fix to try is
-decoupling on vdd and vddl in bench/offset_seed.spice, after which every seed must be run
-again. It was not tried yet, so the two rows stay in signoff/pending.
+figure. The deck fed vdd through 1 ohm with only the devices' capacitance on it, the case
+that the kit notes give for such stops, and a real supply has decoupling. The offset decks
+now have 100 pF on vdd and on vddl, and that seed runs to its end.
 
 Trim DAC: an LSB twice the plan
 -------------------------------
@@ -282,3 +281,49 @@ edge of a code's second window, at tt and at slow_cold, first without breakpoint
 then with breakpoint sources that started exactly at each edge. With each breakpoint source
 starting 0.25 ns ahead of its edge, so that no step across an edge exceeds about 0.5 ns, every
 run has finished.
+
+DAC start-up node left floating
+-------------------------------
+
+The start-up boost diodes first sat with gate and drain on nodes of their own, switched onto
+the unit lines during the boost, so that they would not load the lines afterwards. On the
+extracted core those nodes floated after the boost and drifted for microseconds, and the
+drawn core's coupling carried the drift onto the lines: the offset deck's repeated reference
+window of code 15 moved by 0.29 to 0.32 LSB at slow_hot and 0.16 LSB at tt, where the limit
+is 0.1 LSB. The diodes now keep their gates on the lines, and only their drains are switched.
+The reference window then moved by 0.03 to 0.05 LSB at slow_cold, slow_hot and fast_hot.
+
+Offset deck slower than planned
+-------------------------------
+
+A deck that holds the core, its DAC and the comparator took 50 to 60 CPU seconds with the
+read's order and a window for every weight, against the 10 s planned. Its time goes with the
+switching edges (each edge through a level shifter costs 60 to 70 time points at 7 to 10 ms),
+not with the clocks in between, so a shorter code lead gains nothing. A looser reltol,
+chgtol or trtol moved the comparator's threshold by 0.1 to 2.7 mV, and a longer maximum step
+gained under 3 %. The comparator now runs in a deck of its own beside the core's (its
+devices share nothing with the core's), and the two take about 35 CPU seconds a seed at
+slow_hot.
+
+Comparator: plates over the latch's voltage range
+-------------------------------------------------
+
+With the second gain stage feeding plates clamped at vcm, a 40 mV overdrive steered the
+whole tail into one diode load, its output rose by about 0.33 V, and a latch plate reached
+1.31 to 1.36 V at tt, over the 1.32 V that sg13_lv stands. The plates are now clamped to a
+local level near the latch pair's threshold (about 0.56 V), and a diode limiter holds the
+second stage's outputs together. The highest latch input is 1.00 V.
+
+Comparator: latch level too low
+-------------------------------
+
+The first plate level came from a 1u/1u sg13_lv diode and sat at 0.31 V, so the latch took
+7 ns to decide. A 0.3u/6u diode gives 0.53 to 0.64 V over the corners and decisions of 1.2
+to 1.7 ns.
+
+Comparator bench: a comparison that was a redirection
+------------------------------------------------------
+
+In ngspice's control language `let x = a > b` redirects output instead of comparing, so
+every verdict of the first binary search came out 1 and the search ran to the end of its
+range. The search now uses `gt`.

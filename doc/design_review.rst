@@ -226,3 +226,79 @@ reading. Figures are from the schematic unless a row says otherwise.
        bench on the same fixture no longer stops, but it needs 69 CPU minutes, and the
        tolerances that would shorten it stop it, so it runs outside CI.
      - CI log; README; `make power` for active_power
+
+Review of the drawn core, the model and the logic flow
+------------------------------------------------------
+
+The landing with the drawn core, the model and the logic flow was read from the 120 offset
+decks of a CI run, whole-column runs at further crossings and seeds, and the model and
+benches. Findings 20 to 23 and 26 below are fixed in the trim chain. Findings 24, 25, 27
+and 28 of that reading (power-down during a decision, active power in CI, three lesser
+measurement gaps, and the dark level against the time from reset release) are open;
+active power stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The trim DAC made the offset that it trimmed. At code 32 its 32 units and its
+       32-finger sink sat on two gate lines fed by two small devices, so their ratio carried
+       the feeds' mismatch, and the code-32 window's step spread 3.9 to 5.1 mV sigma over 30
+       seeds, against 0.05 to 0.08 mV for the column's own transfer offset.
+     - the main figure worse with the trim chain than without it
+     - A sign-magnitude DAC: codes 33 to 63 steer c[4:0] cascoded PMOS units into the
+       summing node, codes 0 to 31 steer 32 - c[4:0] cascoded NMOS units out of it, and code
+       32 steers no unit, so only window-switch charge is left at the zero. The offset model
+       prints the column's own offset and the DAC's zero step beside the untrimmed and
+       trimmed figures.
+     - offset_model at every corner: own_offset_n_mv, own_offset_p_mv, dac_zero_mv,
+       untrimmed and residual; row dac_zero_lsb (at most 0.5 LSB sigma over 30 seeds)
+   * - 21
+     - The comparator's threshold spread 1.07 mV sigma at tt (latch offset over a preamp
+       gain near 9), more than the 0.8 mV LSB, so it set the residual.
+     - stretch rows fail; the residual cannot approach the LSB
+     - Two offset-stored gain stages ahead of the latch (a gain of 85 to 132 to the latch
+       inputs), the latch plates clamped near the latch pair's threshold, longer
+       cross-coupled latch devices. Decision noise is re-estimated from .noise at 0.15 to
+       0.20 mV and the model's decision noise follows it.
+     - threshold bench, row cmp_offset_mv (at most 0.27 mV sigma, every corner); offset_model
+       cmp_mv over 30 seeds; residual rows
+   * - 22
+     - The DAC's weights were sub-binary (bit 5 at 23.7 units of bit 0 at tt, so code 31 to
+       32 stepped backwards) and a code edge kicked the nA gate lines, which recovered over
+       microseconds, so each weight needed its code 14 clocks ahead.
+     - calibration margin; the model's figures at slow_hot; the deck's cost
+     - Every unit runs all the time, cascoded, and is only steered between its polarity's
+       node and the dump at vcm. The mirrors are built of fingers as wide as their
+       references', so both halves keep one LSB over temperature, and the bias lines run at
+       600 nA and 1 uA, so what the drawn core's coupling still brings in recovers quickly.
+     - DAC bench of all 64 codes at every corner with two seeds: rows dac_dnl_lsb (at most
+       0.5 LSB) and dac_history_lsb (at most 0.1 LSB between a code's first window after its
+       edge and 14 clocks later); the offset deck's repeated reference window, which fails a
+       run that moved by more than 0.1 LSB
+   * - 23
+     - The offset rows had no figure: one deck stopped with timestep too small at node vdd
+       behind 1 ohm with no decoupling, and the model fault stayed outside CI.
+     - blocks residual_offset_n and _p and fault_model
+     - 100 pF on each supply of the offset decks, the decks in the order of a read, and the
+       comparator in a deck of its own beside the core's, which together take about a third
+       less CPU time than one deck holding both. The planted fault gates the sourcing node's
+       dump switch with the window line, and is aimed at a six-seed part of
+       residual_offset_n at tt, since a rerun of all 120 seeds would take CI past its time.
+     - CI: residual_offset_n and _p at every corner; [[fault]] dac_source_dump_gate on
+       residual_offset_n_typical
+   * - 26
+     - The monitor stepped vcmp through +-2 mV with a strobe every 0.5 us, so the
+       comparator's threshold came in 0.5 mV steps, +-0.3 LSB on calibration_loop.
+     - makes calibration_loop's margin uncertain
+     - After ready the column bench finds the threshold by an eight-decision binary search of
+       vcmp in its control block, to a bracket of about 0.03 mV, and the run fails when the
+       bracket is wider than 0.1 LSB.
+     - column bench, comparator_offset_mv and comparator_bracket_mv; tests/test_column.tcl
+       with thresholds placed at +0.3 mV and -0.3 mV

@@ -11,6 +11,7 @@
 # port, also has a vertical Metal4 spine. Capacitors use Metal5 and TopMetal1 and come down to
 # Metal2 through via stacks. Ports are labelled on their spines.
 
+set root [pwd]
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 cd $out
@@ -22,6 +23,7 @@ set via_width 0.3      ;# via landing
 set track_width 0.3
 set track_pitch 0.8
 set spine_pitch 0.9
+set quiet_gap 3.6      ;# sensitive spine to switching spine
 set ring_width 0.5     ;# tap ring
 set ring_gap 1.0   ;# device to ring
 set device_gap 0.6    ;# between device cells
@@ -119,6 +121,8 @@ proc mos {type w l nf dnets gnets} {
     # narrow short HV fingers: the generator's gate contact sits too close to the diffusion
     # contacts (M1.b), so the gate poly is taken further down and contacted here
     set cg [expr {$w < 0.4 && $l < 1 && [string match *hv* $type]}]
+    # fingers under 0.44 um get diffusion pads under Metal1's minimum area (M1.d): grown upwards
+    set pad [expr {!$nv && $w < 0.44}]
     set extra {}
     if {$nv} { lappend extra viasrc 0 viadrn 0 }
     if {$cg} { lappend extra botc 0 }
@@ -154,7 +158,7 @@ proc mos {type w l nf dnets gnets} {
             lappend terms [list up [expr {$x0 + [lindex $d 0]}] $yv $n m1 [lindex $d 1]]
             set by2x [expr {$yv + 0.3}]
         } else {
-            lappend terms [list up [expr {$x0 + [lindex $d 0]}] [lindex $d 1] $n]
+            lappend terms [list up [expr {$x0 + [lindex $d 0]}] [lindex $d 1] $n [expr {$pad ? "pad" : ""}]]
         }
         incr k
     }
@@ -228,8 +232,18 @@ proc row_tap {kind} {
 # cfo or the column lines adds to Cf or Cs
 set shield_nets {sum csn csp}
 
+# Nets that switch during a read or a calibration (shifter inputs, outputs and own nodes, the
+# DAC's window gates) keep their spines quiet_gap from the spines of sensitive nets: the
+# amplifier's signal and bias nodes, the DAC's bias lines and its cascode sources, which would
+# pass a kick on to the summing node over microseconds. Bias lines also lie behind a vss track
+# in a channel that a switching net shares.
+set switching {^(az|fb|cn|cp|win|boost|c[0-5])(_h|_hb)?$|^ls_|^xdac_[wg]}
+set sensitive {^(vout|vfb|sum|cfo|csn|csp|col_n|col_p|fl|fr|ml|mr|pm|tail|vnc|vpc|pbias|nb|pb)$|^xdac_(pna|nna|pcas|ncas|up[0-9]|un[0-9x])$}
+set quiet_nets {nb pb xdac_pna xdac_nna xdac_pcas xdac_ncas}
+
 proc build {top ports} {
     global rows ring_width ring_gap track_pitch track_width spine_pitch drop_width via_width shield_nets
+    global quiet_nets switching sensitive quiet_gap
     # ring terminals, row extents; rows end on the right at the same x
     set xmax 0.0
     foreach row $rows { set xmax [expr {max($xmax, [dict get $row x])}] }
@@ -336,22 +350,39 @@ proc build {top ports} {
             error "net $net has a single terminal"
         }
     }
+    # Switching spines that pass the OTA's rows stand left of them, since those rows hold the
+    # amplifier's own bias and signal nodes.
+    set ota_c1 1e9; set ota_c2 -1; set ota_x $xmax
+    set i 0
+    foreach row $rows {
+        if {[string match ota_* [dict get $row name]]} {
+            set ota_c1 [expr {min($ota_c1, 2 * $i)}]
+            set ota_c2 [expr {max($ota_c2, 2 * $i + 1)}]
+            set ota_x [expr {min($ota_x, [dict get $row xl] - $quiet_gap)}]
+        }
+        incr i
+    }
+
     # local spines, longest first, each at the free place nearest its drops
     set placed {}
     foreach sp [lsort -command {apply {{a b} {expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $local] {
         lassign $sp net c1 c2 want
-        set want [expr {round($want / 0.45) * 0.45}]
+        set kind [expr {[regexp $switching $net] ? "switching" : ([regexp $sensitive $net] ? "sensitive" : "")}]
+        # places counted from the rows' right edge, so that a wider row elsewhere moves no spine
+        set want [expr {$xmax - round(($xmax - $want) / 0.45) * 0.45}]
         for {set k 0} {$k < 4000} {incr k} {
             set x [expr {$want + (($k % 2) ? 1 : -1) * (($k + 1) / 2) * 0.45}]
             if {$x < 0 || $x > $xmax} continue
+            if {$kind eq "switching" && $c1 <= $ota_c2 && $ota_c1 <= $c2 && $x > $ota_x} continue
             set ok 1
             foreach p $placed {
-                lassign $p px pc1 pc2
-                if {$pc1 <= $c2 && $c1 <= $pc2 && abs($px - $x) < $spine_pitch - 0.001} { set ok 0; break }
+                lassign $p px pc1 pc2 pkind
+                set gap [expr {$kind ne "" && $pkind ne "" && $kind ne $pkind ? $quiet_gap : $spine_pitch}]
+                if {$pc1 <= $c2 && $c1 <= $pc2 && abs($px - $x) < $gap - 0.001} { set ok 0; break }
             }
             if {$ok} break
         }
-        lappend placed [list $x $c1 $c2]
+        lappend placed [list $x $c1 $c2 $kind]
         dict set spines $net $x
     }
     # tracks in each channel
@@ -383,15 +414,32 @@ proc build {top ports} {
                 lappend ivs [list $a $b $net]
             }
         }
-        set ivs [lsort -real -index 0 $ivs]
+        # bias lines nearest the row, behind a vss track, in a channel that a switching net shares
+        set quiet {}
+        if {[llength [lsearch -all -inline -regexp [lmap iv $ivs {lindex $iv 2}] $switching]]} {
+            set quiet [lmap iv $ivs { expr {[lsearch $quiet_nets [lindex $iv 2]] >= 0 ? $iv : [continue]} }]
+            set ivs [lmap iv $ivs { expr {[lsearch $quiet_nets [lindex $iv 2]] < 0 ? $iv : [continue]} }]
+        }
         set ends {}
         set tr [dict create]
-        foreach iv $ivs {
-            lassign $iv a b net
-            set k 0
-            while {$k < [llength $ends] && [lindex $ends $k] + 1.0 > $a} { incr k }
-            if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
-            dict set tr $net [list $k $a $b]
+        foreach group [list $quiet $ivs] {
+            set base [llength $ends]
+            if {$group eq $ivs && [llength $quiet]} {
+                set a0 [expr {[tcl::mathfunc::min {*}[lmap iv $quiet {lindex $iv 0}]] - 0.6}]
+                set b0 [expr {max([tcl::mathfunc::max {*}[lmap iv $quiet {lindex $iv 1}]] + 0.6, [dict get $spines vss])}]
+                dict set tr vss#quiet$base [list $base $a0 $b0]
+                lappend ends $b0
+                incr base
+            }
+            set gends {}
+            foreach iv [lsort -real -index 0 $group] {
+                lassign $iv a b net
+                set k 0
+                while {$k < [llength $gends] && [lindex $gends $k] + 1.0 > $a} { incr k }
+                if {$k == [llength $gends]} { lappend gends $b } else { lset gends $k $b }
+                dict set tr $net [list [expr {$base + $k}] $a $b]
+            }
+            set ends [concat $ends $gends]
         }
         # shielded nets get the outermost tracks, each between two vss tracks
         if {[llength $shielded]} {
@@ -499,6 +547,9 @@ proc build {top ports} {
                     rect poly [expr {$x - $hl}] [expr {$pb + 0.02}] [expr {$x + $hl}] [expr {$yp - 0.225}]
                     rect metal1 [expr {$x - 0.16}] [expr {$ty - 0.21}] [expr {$x + 0.16}] [expr {$yp + 0.2}]
                     rect polycont [expr {$x - 0.15}] [expr {$yp - 0.15}] [expr {$x + 0.15}] [expr {$yp + 0.15}]
+                }
+                if {$flag eq "pad"} {
+                    rect metal1 [expr {$x - 0.15}] [expr {$ty - 0.13}] [expr {$x + 0.15}] [expr {$ty + 0.19}]
                 }
                 if {$flag eq "v1" || $flag eq "m1" || $flag eq "pg"} {
                     rect metal2 [expr {$x - 0.15}] [expr {$ty - 0.21}] [expr {$x + 0.15}] [expr {$ty + 0.21}]
@@ -613,7 +664,7 @@ proc cap_rows {} {
 
 # amplifier switches (circuit cds_amp)
 proc switch_rows {} {
-    global hvn hvp
+    global hvn hvp row_cur
     row_begin switches_n hvn
     fet $hvn 1 0.45 1 vout az_h sum
     fet $hvn 0.5 0.45 1 sum az_hb sum
@@ -623,8 +674,7 @@ proc switch_rows {} {
     fet $hvn 0.3 0.45 1 sum cp_hb sum
     # DAC window switches (circuit trim_dac), beside the summing node's other switches and
     # away from the feedback switch, whose vfb side would add to Cf
-    fet $hvn 0.3 0.45 1 sum win_h e
-    fet $hvn 0.3 0.45 1 e win_hb vcm
+    foreach d {XMWP XMTP XMWN XMTN} { dac_device $d }
     fet $hvn 1 0.45 1 cfo az_h vref
     fet $hvn 1 0.45 1 cfo fb_h vfb
     row_end
@@ -637,7 +687,16 @@ proc switch_rows {} {
     fet $hvp 0.6 0.45 1 sum cp_h sum
     fet $hvp 2 0.45 1 cfo az_hb vref
     fet $hvp 2 0.45 1 cfo fb_hb vfb
+    set width [dict get $row_cur x]
     row_end
+    # Window-sign gates (circuit trim_dac) in rows of their own, left of the switches, so that
+    # their lines come down clear of the summing node's drops and spine, as the shifters' do.
+    foreach {kind devices} {hvn {XGPC XGPD XGPG XGPH XGNC XGND XGNG XGNH} hvp {XGPA XGPB XGPE XGPF XGNA XGNB XGNE XGNF}} {
+        row_begin gates_$kind $kind
+        foreach d $devices { dac_device $d }
+        row_gap $width
+        row_end
+    }
 }
 
 # folded-cascode OTA (circuit ota_fc)
@@ -684,9 +743,134 @@ proc ota_rows {} {
 }
 
 # trim DAC (circuit trim_dac)
-# Unit array: 63 unit fingers (bits 0 to 5) and the 64 fingers of the pna diode bank in 16 x 8,
-# each finger paired with its mirror through the centre, and a ring of dummy fingers.
-# spread labels over pairs: each pair takes the label furthest behind its share
+# Its devices take their sizes and nets from the schematic by instance name, so that a resized
+# feed or diode needs no edit here. Its ports become the core's nets of the xdac instance and
+# its own nets are prefixed xdac_.
+proc read_subckt {path cell} {
+    set f [open $path]
+    set text [string map [list "\n+" " "] [read $f]]
+    close $f
+    set body ""
+    set ports {}
+    set devices [dict create]
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase .subckt [lindex $words 0]]} {
+            if {[lindex $words 1] eq $cell} { set body $cell; set ports [lrange $words 2 end] }
+            continue
+        }
+        if {$body eq ""} continue
+        if {[string match -nocase .ends* [lindex $words 0]]} break
+        if {![string match -nocase x* [lindex $words 0]]} continue
+        dict set devices [lindex $words 0] $words
+    }
+    if {$body eq ""} { error "$path holds no subcircuit $cell" }
+    return [list $ports $devices]
+}
+
+proc read_dac {} {
+    global root dac_devices dac_ports dac_placed
+    lassign [read_subckt $root/circuit/trim_dac.spice trim_dac] ports devices
+    lassign [read_subckt $root/circuit/cds_core.spice cds_core] - core
+    set xdac ""
+    dict for {name words} $core { if {[lindex $words end] eq "trim_dac"} { set xdac [lrange $words 1 end-1] } }
+    if {[llength $xdac] != [llength $ports]} { error "cds_core has no trim_dac instance with [llength $ports] nets" }
+    set dac_ports [dict create]
+    foreach p $ports n $xdac { dict set dac_ports $p $n }
+    set dac_devices [dict create]
+    dict for {name words} $devices {
+        lassign $words - d g s b model
+        set param [dict create ng 1]
+        foreach word [lrange $words 6 end] {
+            if {![regexp {^([a-z]+)=(\S+)$} $word -> key value]} { error "trim_dac $name: unread '$word'" }
+            dict set param $key $value
+        }
+        foreach key {w l} {
+            if {![regexp {^([0-9.]+)u$} [dict get $param $key] -> v]} { error "trim_dac $name: $key not in um" }
+            dict set param $key $v
+        }
+        set nets [lmap n [list $d $g $s $b] { expr {[dict exists $dac_ports $n] ? [dict get $dac_ports $n] : "xdac_$n"} }]
+        dict set dac_devices $name [dict create model $model nets $nets w [dict get $param w] \
+            l [dict get $param l] ng [dict get $param ng]]
+    }
+    set dac_placed [dict create]
+}
+
+# one trim_dac instance, whole or one finger of it, or a dummy of its finger on its bulk
+proc dac_device {name {part whole}} {
+    global row_cur dac_devices dac_placed
+    if {![dict exists $dac_devices $name]} { error "trim_dac has no $name" }
+    set dev [dict get $dac_devices $name]
+    lassign [dict get $dev nets] d g s b
+    set model [dict get $dev model]
+    set ng [dict get $dev ng]
+    set rail [lindex [row_tap [dict get $row_cur kind]] 1]
+    if {![string match *[string index [dict get $row_cur kind] end]mos $model] || $b ne $rail} {
+        error "$name ($model, bulk $b) does not belong in row [dict get $row_cur name]"
+    }
+    set wf [snap [expr {double([dict get $dev w]) / $ng}]]
+    switch [lindex $part 0] {
+        whole { fet $model $wf [dict get $dev l] $ng $d $g $s }
+        finger { fet $model $wf [dict get $dev l] 1 $d $g $s }
+        fingers { fet $model $wf [dict get $dev l] [lindex $part 1] $d $g $s }
+        dummy { fet $model $wf [dict get $dev l] 1 $b $b $b; return }
+    }
+    dict incr dac_placed $name
+}
+proc dac_fingers {name} { return [dict get $::dac_devices $name ng] }
+proc dac_row {name kind devices} {
+    row_begin $name $kind
+    foreach d $devices { dac_device $d }
+    row_end
+}
+
+# devices in as many rows as they need, none wider than width; a device wider than a row is
+# drawn in parallel pieces of as many fingers as a row holds
+proc dac_rows_packed {name kind devices width} {
+    global row_cur
+    set n 0
+    row_begin ${name}_$n $kind
+    foreach d $devices {
+        set left [dac_fingers $d]
+        while {$left > 0} {
+            set before $row_cur
+            dac_device $d [list fingers $left]
+            if {[dict get $row_cur x] <= $width} break
+            set row_cur $before
+            if {[llength [dict get $row_cur items]]} {
+                row_end
+                row_begin ${name}_[incr n] $kind
+                continue
+            }
+            # fingers that fit an empty row, from the widths of one and two
+            dac_device $d {fingers 1}
+            set one [dict get $row_cur x]
+            set row_cur $before
+            dac_device $d {fingers 2}
+            set pitch [expr {[dict get $row_cur x] - $one}]
+            set fit [expr {max(1, min($left, int(($width - $one) / $pitch) + 1))}]
+            set row_cur $before
+            dac_device $d [list fingers $fit]
+            row_end
+            row_begin ${name}_[incr n] $kind
+            incr left -$fit
+        }
+    }
+    row_end
+}
+
+# width of a row of n dummies of a unit finger
+proc dac_array_width {kind unit n} {
+    global row_cur
+    row_begin width $kind
+    for {set i 0} {$i < $n} {incr i} { dac_device $unit dummy }
+    return [dict get $row_cur x]
+}
+
+# Common-centroid grid: a few fixed cells, then pairs of cells mirrored through the centre,
+# taken in a fixed pseudo-random order and dealt out so that no bit gathers in one region.
+# Every pair's centroid is the grid's centre. Each seed below gave the smallest error of any
+# bit under a quadratic gradient among the first 20,000 seeds.
 proc spread {counts npairs} {
     set seq {}
     set given [dict create]
@@ -702,117 +886,105 @@ proc spread {counts npairs} {
     }
     return $seq
 }
-proc unit_grid {} {
-    set rows 16; set cols 8
-    for {set r 0} {$r < $rows} {incr r} { for {set c 0} {$c < $cols} {incr c} { set g($r,$c) "" } }
-    # bit 0 and one dummy on the pair nearest the centre
-    set g(7,3) 0
-    set g(8,4) X
-    set pairs {}
-    for {set r 0} {$r < $rows / 2} {incr r} {
-        for {set c 0} {$c < $cols} {incr c} {
-            if {$r == 7 && $c == 3} continue
-            lappend pairs [list $r $c]
-        }
+proc centroid_grid {rows cols fixed counts seed} {
+    set last [expr {$rows * $cols - 1}]
+    for {set i 0} {$i <= $last} {incr i} { set g($i) "" }
+    dict for {rc label} $fixed {
+        lassign [split $rc ,] r c
+        set g([expr {$r * $cols + $c}]) $label
     }
-    # pairs in a fixed pseudo-random order, so that no bit gathers in one region
-    set seed 12345
+    set pairs {}
+    for {set i 0} {2 * $i < $last} {incr i} {
+        if {$g($i) eq "" && $g([expr {$last - $i}]) eq ""} { lappend pairs $i }
+    }
+    if {[tcl::mathop::+ {*}[dict values $counts]] != [llength $pairs]} {
+        error "grid $rows x $cols has [llength $pairs] free pairs for $counts"
+    }
     for {set i [expr {[llength $pairs] - 1}]} {$i > 0} {incr i -1} {
         set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
         set j [expr {$seed % ($i + 1)}]
         set t [lindex $pairs $i]; lset pairs $i [lindex $pairs $j]; lset pairs $j $t
     }
-    set seq [spread {P 32 5 16 4 8 3 4 2 2 1 1} [llength $pairs]]
-    foreach p $pairs lab $seq {
-        lassign $p r c
-        set g($r,$c) $lab
-        set g([expr {$rows - 1 - $r}],[expr {$cols - 1 - $c}]) $lab
+    foreach i $pairs label [spread $counts [llength $pairs]] {
+        set g($i) $label
+        set g([expr {$last - $i}]) $label
     }
     set out {}
     for {set r 0} {$r < $rows} {incr r} {
         set line {}
-        for {set c 0} {$c < $cols} {incr c} { lappend line $g($r,$c) }
+        for {set c 0} {$c < $cols} {incr c} { lappend line $g([expr {$r * $cols + $c}]) }
         lappend out $line
     }
     return $out
 }
-proc sink_grid {} {
-    set out {}
-    for {set r 0} {$r < 8} {incr r} {
-        set line {}
-        for {set c 0} {$c < 8} {incr c} { lappend line [expr {($r + $c) % 2 ? "S" : "N"}] }
-        lappend out $line
-    }
-    return $out
+
+# Unit arrays: the labels are bits (0 to 4), the extra NMOS unit (x) and dummies (-). Each
+# array stands in rows of its own inside a ring of dummy fingers.
+# P array, 5 x 7: bit 0 at the centre between a dummy pair, two dummy pairs in all
+proc p_grid {} {
+    return [centroid_grid 5 7 {2,3 0 2,2 - 2,4 -} {4 8 3 4 2 2 1 1 - 1} 478]
 }
+# N array, 12 x 3: bit 0 and the extra unit on the pair across the centre, which lies between
+# two rows, so each sits half a row pitch off it; two dummy pairs
+proc n_grid {} {
+    return [centroid_grid 12 3 {5,1 0 6,1 x} {4 8 3 4 2 2 1 1 - 2} 4585]
+}
+proc unit_array {name kind grid prefix} {
+    set cols [llength [lindex $grid 0]]
+    set ring [lrepeat [expr {$cols + 2}] -]
+    set i 0
+    foreach r [concat [list $ring] [lmap r $grid { concat - $r - }] [list $ring]] {
+        puts "$name [join $r {}]"
+        row_begin ${name}_$i $kind
+        foreach c $r {
+            if {$c eq "-"} { dac_device ${prefix}0 dummy } else { dac_device [string toupper $prefix$c] finger }
+        }
+        row_end
+        incr i
+    }
+}
+
 proc dac_rows {} {
-    global hvn hvp
-    # sink array: 32 fixed-sink fingers (S) and 32 nna diode fingers (N)
-    set grid [list [lrepeat 8 X]]
-    foreach r [sink_grid] { lappend grid $r }
-    lappend grid [lrepeat 8 X]
-    set i 0
-    foreach r $grid {
-        row_begin sink_$i hvn
-        foreach c [concat X $r X] {
-            switch $c {
-                S { fet $hvn 0.3 20 1 e nna vss }
-                N { fet $hvn 0.3 20 1 nna nna vss }
-                X { fet $hvn 0.3 20 1 vss vss vss }
-            }
-        }
+    global dac_devices dac_placed
+    # The steering switches and cascodes stand next to each other, so that the switched nodes
+    # (cascode drains and the two output lines) carry little wiring: their capacitance takes a
+    # share of the summing node's offset from vcm at every window. The long lines up to the
+    # arrays are the cascodes' sources, which no switching moves. Both rows stand left of the
+    # OTA's rows, so that the code lines come up from the shifters clear of the amplifier.
+    global rows
+    set gap 10.0
+    foreach r $rows { if {[string match ota_* [dict get $r name]]} { set gap [expr {max($gap, [dict get $r x] + 10.0)}] } }
+    set devices {}
+    foreach k {0 1 2 3 4 X} { lappend devices XNC$k XNS$k XNT$k }
+    foreach k {0 1 2 3 4} { lappend devices XPS$k XPT$k }
+    foreach {name kind list} [list dac_switches hvn $devices cascodes_p hvp {XPC0 XPC1 XPC2 XPC3 XPC4}] {
+        row_begin $name $kind
+        foreach d $list { dac_device $d }
+        row_gap $gap
         row_end
-        incr i
     }
-    # DAC switches, feeds and start-up replicas
-    row_begin dac_n hvn
-    foreach k {0 1} {
-        fet $hvn 0.44 2 1 pna nb fp${k}a
-        fet $hvn 0.44 2 1 fp${k}a nb fp${k}b
-        fet $hvn 0.44 2 1 fp${k}b nb vss
-    }
-    fet $hvn 4 2 1 rp nb rps
-    fet $hvn 1 0.45 1 rps boost_h vss
-    fet $hvn 0.5 0.45 1 nna boost_h rn
-    fet $hvn 0.5 0.45 1 nna pd vss
-    foreach k {0 1 2 3 4 5} {
-        fet $hvn 0.3 0.45 1 d$k c${k}_h e
-        fet $hvn 0.3 0.45 1 d$k c${k}_hb vcm
-    }
-    foreach k {0 1 2 3} { fet $hvn 0.3 2 15 rn rn vss }
-    row_end
-    row_begin dac_p hvp
-    fet $hvp 0.3 2.45 1 nna pb vdd
-    foreach k {0 1 2 3} { fet $hvp 0.3 2 15 rp rp vdd }
-    fet $hvp 8 2 1 rn pb rns
-    fet $hvp 2 0.45 1 rns boost_hb vdd
-    fet $hvp 0.5 0.45 1 pna boost_hb rp
-    fet $hvp 0.5 0.45 1 pna pdb vdd
-    row_end
-    # unit array
-    set ug [unit_grid]
-    foreach r $ug { puts "units [join $r {}]" }
-    set grid [list [lrepeat 8 X]]
-    foreach r $ug { lappend grid $r }
-    lappend grid [lrepeat 8 X]
-    set i 0
-    foreach r $grid {
-        row_begin units_$i hvp
-        foreach c [concat X $r X] {
-            switch $c {
-                P { fet $hvp 0.3 20 1 pna pna vdd }
-                X { fet $hvp 0.3 20 1 vdd vdd vdd }
-                default { fet $hvp 0.3 20 1 d$c pna vdd }
-            }
-        }
-        row_end
-        incr i
+
+    # The references fill rows no wider than the N array, however their sizes change.
+    set width [dac_array_width hvn XNU0 [expr {[llength [lindex [n_grid] 0]] + 2}]]
+    # N feeds, diodes, start-up drive and clamps
+    dac_rows_packed dac_n hvn {XMFP XMFPC XMFPB XMFPBS XMDN XMDNC XMDNB XMDNBS XMPDN XMPDNC} $width
+    # P feeds, diodes, start-up drive and clamps
+    dac_rows_packed dac_p hvp {XMDP XMDPC XMDPB XMDPBS XMFN XMFNC XMFNB XMFNBS XMPDP XMPDPC} $width
+
+    # unit arrays
+    unit_array units_p hvp [p_grid] XPU
+    unit_array units_n hvn [n_grid] XNU
+
+    # the window switches and their gates stand with the amplifier's switches
+    dict for {name dev} $dac_devices {
+        if {![dict exists $dac_placed $name]} { error "trim_dac $name is not drawn" }
     }
 }
 
 # ---------------------------------------------------------------- the core
 
 if {![info exists env(LAYOUT_NO_MAIN)]} {
+    read_dac
     cap_rows
     switch_rows
     shifter_rows $shifters

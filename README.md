@@ -22,12 +22,20 @@ without a frame store.
 ```
 
 The core (the CDS amplifier with its OTA, the trim DAC and the twelve level shifters) is
-drawn by layout/cds_core.tcl on the kit's device generators in Magic: 165,000 um2, about
-240 um by 690 um, DRC clean in the kit's KLayout deck and matched by LVS. Its sampling and
+drawn by layout/cds_core.tcl on the kit's device generators in Magic: 169,800 um2, about
+266 um by 637 um, DRC clean in the kit's KLayout deck and matched by LVS. Its sampling and
 feedback capacitors are unit cap_cmim cells in one common-centroid block inside a ring of
-dummies, the OTA input pair is interdigitated ABBA with dummies, and the DAC's unit and sink
-fingers sit in common-centroid arrays with dummy rings. Every bench that uses the core
+dummies, and the OTA input pair is interdigitated ABBA with dummies. The DAC's devices take
+their sizes and nets from circuit/trim_dac.spice, and its PMOS and NMOS unit arrays are each a
+common-centroid array of their bits inside a ring of dummies. Every bench that uses the core
 simulates its extraction (capacitance only). The picture is doc/cds_core_layout.png.
+
+The trim DAC is a sign-magnitude current-steering DAC. Codes 33 to 63 steer c[4:0] cascoded
+PMOS units of about 2.4 nA into the summing node for one clock, codes 0 to 31 steer 32 - c[4:0]
+cascoded NMOS units out of it, and code 32 steers no unit at all, so the untrimmed point
+carries only window-switch charge. Every unit runs all the time and is only steered between
+its polarity's node and a dump at vcm. The comparator has two offset-stored gain stages ahead
+of its sg13_lv StrongARM latch, so its threshold spreads about 0.04 mV sigma.
 
 ## Results
 
