@@ -7,13 +7,10 @@ alncolumntrim comparator threshold of one mismatch seed, for the offset model
 .param tc = 100n
 .param te = 2n
 
-* supplies through their source resistance, decoupled
-vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 1
-cvdd vdd 0 100p
-vvddl vddl_src 0 {vddl}
-rvddl vddl_src vddl 1
-cvddl vddl 0 100p
+* Ideal supplies: behind 1 ohm and 100 pF, this deck stopped with timestep too small at node
+* vdd at a strobe (slow_hot, seed 8), as the comparator bench did.
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
 
 * references
 vvcm vcm_src 0 1.0
