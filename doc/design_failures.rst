@@ -327,3 +327,32 @@ Comparator bench: a comparison that was a redirection
 In ngspice's control language `let x = a > b` redirects output instead of comparing, so
 every verdict of the first binary search came out 1 and the search ran to the end of its
 range. The search now uses `gt`.
+
+Offset comparator deck stops at a strobe
+----------------------------------------
+
+In the CI run of commit f80e4a0 the comparator's offset deck of slow_hot seed 8 stopped with
+timestep too small at node vdd, behind 1 ohm and 100 pF, as the comparator bench had done
+during its design. The deck now has ideal supplies, as the comparator bench has.
+
+DAC on the extracted core: zero step and history
+------------------------------------------------
+
+On the drawn core the DAC's zero step spreads 0.43 to 0.54 LSB sigma over 30 seeds (the
+schematic about 0.03 LSB), because the code-32 window joins the sourcing node ep, dumped at
+vcm, to the summing node at vcm plus the OTA's own offset, and ep carries the wiring from the
+window switch by the summing node to the steering switches. A code's first window after its
+edge also differs from its window 14 clocks later by up to 0.21 LSB at slow_hot (0.008 to
+0.045 LSB on the schematic). Three attempts did not bring the history under 0.1 LSB: the bias
+lines at three and five times their current, the boost diodes' gates on the lines, and
+reltol 1e-5, which changed nothing and so rules out a numerical cause. Both rows stand in
+signoff/pending. The fixes to try are the window switches next to the steering switches and
+shields between the code lines and the DAC's lines.
+
+Model fault on the extracted core
+---------------------------------
+
+The planted fault that gates the sourcing node's dump switch with the window line raised the
+residual's sigma to 8.46 mV over six seeds on the schematic. On the extracted core the
+faulted DAC moves the offset deck's reference window by more than 0.1 LSB, so the deck's own
+check stops every seed and the row has no value, which signoff does not count as caught.

@@ -31,6 +31,11 @@ bench fails is listed as failed in the summary, and the script then exits non-ze
 Result
 ------
 
+The run below is of the former DAC (units against a fixed sink) and the former one-stage
+comparator. It has not been repeated on the sign-magnitude DAC and the two-stage comparator;
+for those, the offset_model rows of the CI run of commit f80e4a0 (30 seeds a corner) give a
+residual of 0.42 to 0.57 mV sigma (README, Results).
+
 The run below is ``tclsh long/fpn.tcl`` on the working tree of 2026-12-23, on top of commit
 1eb1663, whose circuits, layout, logic, model and offset deck are those of commit 601df26. It
 started at 09:41 UTC, simulated all 184 seeds at tt with no failure, and took 91 CPU minutes

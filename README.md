@@ -42,46 +42,50 @@ of its sg13_lv StrongARM latch, so its threshold spreads about 0.04 mV sigma.
 Figures of the whole column come from ngspice with the core extracted from its layout and
 every other block as a transistor-level schematic, with the logic in Icarus through d_cosim.
 `signoff run signoff/alncolumntrim.toml` prints them all, and `signoff run
-signoff/cds_core.toml` checks the drawn core alone.
-
-The rows above the model's are from the CI run of commit 46062fc, and the model, offset, logic bench and flow rows from the CI run of commit 601df26 (17.5 min on 8 cores, 119 CPU min, whose alncolumntrim run ended SIGNOFF FAIL because one offset deck stopped). The circuits did not change between the two. All figures of 46062fc are (`.ci/run` on a clean clone with an empty
-HOME, 8 cores), whose `signoff run signoff/alncolumntrim.toml` ended SIGNOFF OPEN and whose
-`signoff run signoff/cds_core.toml` ended SIGNOFF PASS. "Worst" is the worst value over the
-corners and mismatch samples that the row names. "Extracted" means the core came from its
-layout and every other block from its schematic; the logic rows are Icarus runs of the RTL.
+signoff/cds_core.toml` checks the drawn core alone. Every figure below is from the `.ci/run`
+of commit f80e4a0 on a clean clone with an empty HOME (8 cores), whose alncolumntrim run ended
+SIGNOFF FAIL: one offset deck and one monitor search stopped, the DAC's history and zero rows
+were missed and the planted model fault gave no value. The next commit moved the offset
+comparator deck to ideal supplies and listed the rest in signoff/pending; its run is not
+recorded here. "Worst" is the worst value over the corners and mismatch samples of the row.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
 | function_typical | at least 0.7 V/V | 0.830 V/V | tt | extracted | column |
-| function_corners | at least 0.7 V/V | 0.812 V/V | slow_hot | extracted | column |
+| function_corners | at least 0.7 V/V | 0.811 V/V | slow_hot | extracted | column |
 | ready_time | at most 25 us | 22.32 us | every corner | extracted | column |
-| calibration_loop | at most 1.5 LSB | 1.136 LSB | tt, sample 2 of 2 | extracted | column |
-| active_power | at most 250 uW | not run in CI (130.4 uW from the power bench) | tt | extracted | power |
-| cds_settling | at most 1 mV | 0.0113 mV | slow_cold | extracted | settling |
+| calibration_loop | at most 1.5 LSB | 0.760 LSB in 7 of 8 runs; slow_hot sample 2 stopped in the monitor search (pending) | | extracted | column |
+| residual_offset_n | at most 3 mV sigma | 0.559 mV (119 of 120 decks) | slow_hot | model fed by extracted | offset_model |
+| residual_offset_p | at most 3 mV sigma | 0.566 mV (119 of 120 decks) | slow_hot | model fed by extracted | offset_model |
+| untrimmed_offset_n / _p (printed) | none | 0.501 / 0.503 mV sigma | fast_hot | model fed by extracted | offset_model |
+| own offset, n-well (printed) | none | 0.061 mV sigma | fast_hot | extracted | offset_model |
+| comparator threshold cmp_mv (printed) | none | 0.063 mV sigma | fast_hot | schematic | offset_model |
+| cds_settling | at most 1 mV | 0.096 mV | slow_hot | extracted | settling |
 | nonlinearity_n | at most 1 % | 0.194 % | slow_hot | extracted | linearity |
 | nonlinearity_p | at most 1 % | 0.270 % | slow_hot | extracted | linearity |
-| powerdown_current | at most 200 nA | 85.3 nA | fast_hot | extracted | powerdown |
+| powerdown_current | at most 200 nA | 82.7 nA | fast_hot | extracted | powerdown |
 | noise (stretch, estimate) | at most 600 uV | 546.5 uV | slow_hot | schematic | noise |
 | loop_stability | at least 60 deg | 86.2 deg | fast_hot | extracted | loop |
-| logic_reset | 0 unknown outputs | 0 | Icarus | RTL | logic |
-| dark_offset_p (own row) | at most 5 mV | 0.405 mV | slow_cold | extracted | column |
-| latch_input_max (own row) | at most 1.32 V | 1.112 V | fast_hot | extracted | column |
-| switch_order (own row) | 0 violations | 0 | Icarus | RTL | sequence |
-| model_gain | at most 1 % | 0.450 % | slow_hot | model against extracted | gain_model |
-| residual_offset_n / _p | at most 3 mV sigma | no figure in CI (one fast_hot deck stopped); 1.285 / 1.291 mV from make fpn, 184 seeds at tt | | model fed by extracted | offset_model |
-| logic_bench | 0 failures | 0 | Icarus | RTL and model | logic |
+| model_gain | at most 1 % | 0.452 % | slow_hot | model against extracted | gain_model |
+| logic_bench / logic_reset | 0 | 0 / 0 | Icarus | RTL and model | logic |
 | logic_setup_slack / hold | at least 0 ns | 77.0 / 0.207 ns | slow and fast, 5 % derate | routed | flow |
 | logic_route | 0 violations | 0 | | routed | flow |
+| dark_offset_p (own row) | at most 5 mV | 0.670 mV | fast_hot | extracted | column |
+| latch_input_max (own row) | at most 1.32 V | 0.884 V | slow_hot | extracted | column |
+| switch_order (own row) | 0 violations | 0 | Icarus | RTL | sequence |
 | p_floor_swing (own row) | at least 0.25 V | 0.258 V | fast_hot | schematic | pixel |
+| dac_dnl_lsb (own row) | at most 0.5 LSB | 0.355 LSB | slow_cold | extracted | dac |
+| dac_history_lsb (own row) | at most 0.1 LSB | 0.209 LSB, missed (pending) | slow_hot | extracted | dac |
+| dac_zero_lsb (own row) | at most 0.5 LSB sigma | 0.541 LSB, missed (pending) | fast_hot | extracted | offset_model |
+| cmp_offset_mv (own row) | at most 0.27 mV sigma | 0.033 mV | slow_hot | schematic | threshold |
+| active_power | at most 250 uW | not run in CI (130.4 uW from the power bench at commit a876ebe) | tt | extracted | power |
 
-active_power is not run in CI, because the power bench with the synthesised logic on
-transistors took 68.8 CPU minutes at tt, and the looser tolerances that would shorten it
-stop the run (doc/run_time.rst). The bench as it stands (tt, extracted core, run by `signoff
-sim long/power.toml power`, which `make power` runs, on a copy of commit a876ebe with only
-the fixture's breakpoints) gave 130.4 uW from both supplies over the row read, 12.4 uW of it
-from vddl and 10.3 uW for the n-well column load drawn through the pixel. The drawn core alone has zero DRC errors, an LVS match and its
-settling row met at both slow corners on the extracted core. Its settled gain on the falling
-step at slow_hot, 0.990, sits at the edge of the settling bench's band of 0.99 to 1.01.
+The trim is judged against what it trims. The column's own transfer offset (the n-well
+transfer less its code-32 window) spreads 0.037 to 0.061 mV sigma over 30 seeds, and the
+untrimmed offset 0.33 to 0.50 mV, most of it the DAC zero's window charge on the drawn core.
+After calibration the residual spreads 0.42 to 0.57 mV sigma; it is set by the LSB of about
+0.75 mV (quantisation) and the decision noise, while the comparator's threshold spreads only
+0.03 to 0.06 mV. The mean offset of about 3 to 5 mV, common to all columns, is removed.
 
 The pixel's p+ node must not fall below the level where its reset's leakage reaches the p+
 dark current, 0.20 V at ff and 85 C. Light absorbed in the p+ junction raises p+, but light
@@ -125,14 +129,13 @@ Other targets:
 
 ## Run times
 
-One whole-column run at tt (`make column`) took 5.5 CPU minutes (329 s of user and system
-time) on an otherwise idle machine at commit 46062fc, with the core extracted. The same
-machine gave up to 35 % more for the same deck when it was busy (doc/run_time.rst), so the
-figure depends on the host. The CI run of commit 46062fc (twelve whole-column runs, the
-short benches, the drawn core's DRC, LVS and extraction, and the planted faults) took 13.2
-minutes on 8 cores and 76.7 CPU minutes in all (user 76.3 and system 0.5, from `time bash
-.ci/run`), so about 40 minutes are expected on 2 cores. The power bench, outside CI, takes
-about 70 CPU minutes.
+The `.ci/run` of commit f80e4a0 took 30.2 minutes on 8 cores and 203.7 CPU minutes (user
+12,166 s and system 57 s, from `time bash .ci/run`), so about 105 minutes are expected on 2
+cores, close to CI's 120. That is over the 150 CPU minutes planned for it. Most of it is the
+twelve whole-column runs (about 7 CPU minutes each), the 120 offset seeds (32 to 38 CPU s
+each for the core's and the comparator's decks together) and the DAC bench's eight runs on
+the extracted core (about 6 CPU minutes each, against under 3 on the schematic). The power
+bench, outside CI, takes about 70 CPU minutes.
 
 ## Files
 
@@ -145,7 +148,7 @@ about 70 CPU minutes.
 | flow/ | the logic through the stock OpenROAD flow, Yosys synthesis of the logic to sg13g2_stdcell cells for the power benches, and the merge of the core's extracted fingers |
 | xschem/ | symbols of the column and the pixel, and a top schematic that wires them as the benches do |
 | bench/ | ngspice decks: column, power, powerdown, settling, linearity, noise, loop, and block benches |
-| measure/ | Tcl post scripts that take figures from the waveforms |
+| measure/ | Tcl post scripts that take figures from the waveforms, and the offset model's runner |
 | tests/ | tests of the measurements and the model, the logic's reset, switch-order and self-checking benches, and the planted faults |
 | signoff/ | the sign-off configurations (the column, the drawn core), the locked limits and the pending list |
 | long/, crossings/ | configurations of the power run and the crossings, which CI does not run |
