@@ -65,40 +65,49 @@ xcrail vddl_sw 0 cap_cmim w=18.26u l=18.26u
 save v(en) v(ready) v(xcol.clatch) v(cmp) v(vout) v(vcmp) v(vref) v(xcol.az) v(xcol.cp) v(sample_n) v(sample_p) v(nw) v(pp) v(vddl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xcol.win) v(row_start) v(xcol.xcmp.lp) v(xcol.xcmp.lm) i(vvdd) i(vvddl) v(vdd_src) v(vddl_src)
 set xtrtol=30
 
-* monitor: a binary search of vcmp over eight decisions, +-4 mV around vref, which ends within
-* 16 uV of the threshold. The logic strobes every 500 ns from 400 ns after ready; each pause
-* comes 150 ns after a strobe, with the plates clamped again, and the next vcmp holds from
-* there on. After the last decision vcmp returns to vref for the reads.
+* monitor: a binary search of the output less vcmp over eight decisions, +-4 mV, which ends
+* within 16 uV of the threshold. The logic strobes every 500 ns from 500 ns after ready. The
+* held output is read 30 ns before each strobe, since it leaks by about 0.1 mV over the
+* search at slow_hot, and the strobe and the clamps move it by up to 0.1 mV for 200 ns after
+* a strobe. The verdict is read 50 ns after the strobe, and the next vcmp, set against that
+* held output, holds from there on. The search starts from the first decision's own
+* difference, at vcmp = vref. After the last decision vcmp returns to vref for the reads.
 stop when v(ready) > 0.5
 run
 let t_ready = time[length(time) - 1]
 let level = 1.4
+let difference = 0
 let step = 2m
 let decision = 0
 delete all
-let pause = t_ready + 0.55u
-stop when time > $&pause
-resume
 while decision < 8
+  let pause = t_ready + 0.47u + decision * 0.5u
+  stop when time > $&pause
+  resume
+  delete all
+  let held = v(vout)[length(v(vout)) - 1]
+  let pause = t_ready + 0.55u + decision * 0.5u
+  stop when time > $&pause
+  resume
+  delete all
   let verdict = v(cmp)[length(v(cmp)) - 1] gt (v(vddl)[length(v(vddl)) - 1] / 2)
+  if decision = 0
+    let difference = held - level
+  end
   if verdict
-    let level = level + step
+    let difference = difference - step
   else
-    let level = level - step
+    let difference = difference + step
   end
   let step = step / 2
   let decision = decision + 1
+  let level = held - difference
   if decision = 8
     let level = 1.4
   end
   alter vvcmp dc = $&level
-  delete all
-  if decision < 8
-    let pause = t_ready + 0.55u + decision * 0.5u
-    stop when time > $&pause
-  end
-  resume
 end
+resume
 
 * power of the column from both supplies, the logic in Icarus drawing none
 let supply_w = -i(vvdd) * v(vdd_src) - i(vvddl) * v(vddl_src)

@@ -115,9 +115,13 @@ cvout_wire vout 0 50f
 * next ADC
 xcload vout 0 cap_cmim w=25.8u l=25.8u
 
-* The project's tolerances stay. A looser reltol (1e-3), chgtol (1e-13) or trtol (30) shortens
-* the run but moves the weights and the comparator's threshold.
-.options klu
+* The run's time goes with its switching edges, about 80 time points each, and hardly with
+* its length. trtol 30 takes out a quarter of it (13,617 Newton iterations against 20,311 at
+* tt, seed 1) and moved no row's figure over 24 seeds (six at each corner) by more than a
+* tenth of its limit: residual sigma by at most 0.037 mV, dac_zero_lsb sigma by 0.012 LSB,
+* reference_move by 0.007 LSB. A seed's own DAC zero moved by up to 0.055 LSB, about what
+* reltol 1e-5 moves it. Trapezoidal integration moved reference_move by 0.018 LSB.
+.options klu trtol=30
 .control
 save v(vout) v(vref) v(win) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(sample_n) v(sample_p) v(vddl)
 tran 100n 14u

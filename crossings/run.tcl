@@ -10,8 +10,8 @@ set corners {slow_cold fast_hot_low slow_hot_bcs fast_hot_wcs}
 # bench, block, figures for the table
 set benches {
     level_shifter level_shifter {delay_ns leak_na}
-    comparator comparator {offset_mv decision_ns latch_in_max_v}
-    dac trim_dac {lsb_mv unit_err_window_pct sink_err_window_pct dnl_mid_lsb}
+    threshold comparator {cmp_offset_mv decision_ns latch_input_max_v}
+    dac trim_dac {lsb_mv dnl_lsb history_lsb zero_lsb}
     pixel pixel_dj {inl_n_pct inl_p_pct nw_low_v pp_over_nw_v pp_floor_v nw_swing_floor_v}
     settling cds_core {error_mv settled_gain_up settled_gain_down}
     loop cds_core {phase_margin_deg loop_unity_mhz}
@@ -105,8 +105,8 @@ puts $fh "fast transistors with the highest supplies and fast passives. The spec
 puts $fh "(3.0 to 3.6 V and 1.08 to 1.32 V, -20 to 85 C) also allow fast transistors at the lowest"
 puts $fh "supplies and either process with the other passives, so each block's shortest bench runs"
 puts $fh "once at the crossings below, outside CI, with ``make crossings``. Slow and cold is a locked"
-puts $fh "corner too, but the level shifter, comparator and DAC benches run in no CI configuration,"
-puts $fh "so it is repeated here. The configuration is crossings/crossings.toml. Its"
+puts $fh "corner too, but the level shifter bench runs in no CI configuration, so it is repeated here"
+puts $fh "for every block. The configuration is crossings/crossings.toml. Its"
 puts $fh "rows carry the specification's limits where a bench prints a figure that the specification"
 puts $fh "bounds, and the plan's figures for the blocks otherwise, which gate nothing in CI."
 puts $fh ""

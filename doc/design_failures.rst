@@ -345,9 +345,48 @@ window switch by the summing node to the steering switches. A code's first windo
 edge also differs from its window 14 clocks later by up to 0.21 LSB at slow_hot (0.008 to
 0.045 LSB on the schematic). Three attempts did not bring the history under 0.1 LSB: the bias
 lines at three and five times their current, the boost diodes' gates on the lines, and
-reltol 1e-5, which changed nothing and so rules out a numerical cause. Both rows stand in
-signoff/pending. The fixes to try are the window switches next to the steering switches and
-shields between the code lines and the DAC's lines.
+reltol 1e-5, which changed nothing.
+
+The history was the bench's own error. It read each step 5 clocks after its window opened,
+where vout at slow_hot still carries 0.07 to 0.12 mV of the OTA's settling tail, and the
+100 ns time steps there are interpolated, so each step also followed the solver's steps
+(trtol 3 against 7 moved single steps by 0.1 mV). Read again 9 clocks after each window from
+the same saved waveform, the old run gave history 0.069 LSB and DNL 0.193 LSB, against 0.208
+and 0.322. The bench now reads each window 9 clocks after it opens, in slots of 24 clocks, and
+prints settle_uv, vout's largest move from a window's read to the next window (2 to 8 uV).
+With it the eight runs of the CI's corners and samples gave history 0.059 to 0.079 LSB and DNL
+0.20 to 0.34 LSB (`signoff sim signoff/alncolumntrim.toml dac --corner C --samples 2`,
+extracted core of commit 02ae1d8).
+
+The zero step's spread had its cause in the drawing. The window and dump switches (XMWP,
+XMTP, XMWN, XMTN) now stand in the DAC's switch row between the NMOS and PMOS steering
+switches, so ep carries 9.4 fF of wiring instead of 50.2 fF and en 17.8 fF instead of 46.5 fF,
+and their coupling to the code lines fell from about 16 fF to under 0.07 fF; the long wire to
+the amplifier is now the summing node's own, which sits at the summing node's potential in
+every phase. The zero step then spread 0.136 LSB sigma at tt and 0.140 at fast_hot over 30
+seeds (`signoff sim signoff/alncolumntrim.toml offset_model --corner C --samples 30`,
+extracted core). A seed's draw is not comparable across layouts, because the mismatch draws
+follow the extracted netlist's device order, so layouts were compared without mismatch.
+
+Core redrawn: the Cf plate beside the summing node
+--------------------------------------------------
+
+With the window switches moved out of the amplifier's NMOS switch row, the Cf plate's switches
+came to stand next to the summing node's: their coupling rose from 3.13 to 3.39 fF, the static
+gain error at slow_hot from 1.016 to 1.085 % and core_settling from 0.131 to 0.684 mV. An 8 um
+gap in that row between the summing node's switches and the plate's restores 3.13 fF, and
+core_settling came to 0.058 mV at slow_hot.
+
+Core redrawn: window-sign gates beside the DAC
+----------------------------------------------
+
+A trial layout drew the hv NAND and NOR gates that make the window's sign beside the DAC's
+switch row as well. Without mismatch at slow_hot the step into code 48 came out 0.39 LSB
+large, and with mismatch the DNL reached 0.30 to 0.70 LSB against 0.5, even with a 5 ns
+maximum time step. Taking the wiring capacitance of ep, en and the PMOS steering drains out of
+the netlist did not remove it, and 40 fF more on ep only brought it to 0.30 LSB, so the
+mechanism was not found. The gates stay in their own rows beside the amplifier's switches,
+where the DNL without mismatch is 0.09 LSB.
 
 Model fault on the extracted core
 ---------------------------------
@@ -356,3 +395,23 @@ The planted fault that gates the sourcing node's dump switch with the window lin
 residual's sigma to 8.46 mV over six seeds on the schematic. On the extracted core the
 faulted DAC moves the offset deck's reference window by more than 0.1 LSB, so the deck's own
 check stops every seed and the row has no value, which signoff does not count as caught.
+The reference window's move is now a figure of its own, reference_move_lsb, held by the
+project row reference_move (at most 0.1 LSB), so a moved reference still fails the run while
+the residual rows keep their values. On a patched copy of the extracted core the fault then
+gave residual_n_mv sigma 18.25 mV over six seeds at tt, against 3 mV, and moved the reference
+by 0.117 to 0.165 LSB (`signoff sim signoff/alncolumntrim.toml offset_model --corner tt
+--samples 6`).
+
+Column monitor search at slow_hot
+---------------------------------
+
+In the CI run of commit f80e4a0 the column bench of slow_hot sample 2 stopped in its monitor
+search, whose decisions left the comparator's threshold between 0.009 and 0.124 mV, over 0.1
+LSB apart. The search stepped vcmp around vref, but the held output leaks upwards by about
+0.1 mV over the 4 us of the search at slow_hot, so the later decisions no longer bracketed
+the early ones. Setting vcmp against the output read at each pause did not help: the pause
+comes 50 ns after a strobe, where the strobe and the clamps move the output by up to 0.1 mV.
+The bench now reads the held output 30 ns before each strobe, sets the next vcmp against it,
+and starts the search from the first decision's own difference. slow_hot, nominal and samples
+1 and 2, then bracketed the threshold within 0.031 to 0.041 mV (`signoff sim
+signoff/alncolumntrim.toml column --corner slow_hot --samples 2`, extracted core).

@@ -280,8 +280,8 @@ active power stands in signoff/pending.
        600 nA and 1 uA, so what the drawn core's coupling still brings in recovers quickly.
      - DAC bench of all 64 codes at every corner with two seeds: rows dac_dnl_lsb (at most
        0.5 LSB) and dac_history_lsb (at most 0.1 LSB between a code's first window after its
-       edge and 14 clocks later); the offset deck's repeated reference window, which fails a
-       run that moved by more than 0.1 LSB
+       edge and 14 clocks later); row reference_move (the offset deck's repeated reference
+       window, at most 0.1 LSB over the 30 seeds at every corner)
    * - 23
      - The offset rows had no figure: one deck stopped with timestep too small at node vdd
        behind 1 ohm with no decoupling, and the model fault stayed outside CI.
@@ -298,7 +298,9 @@ active power stands in signoff/pending.
        comparator's threshold came in 0.5 mV steps, +-0.3 LSB on calibration_loop.
      - makes calibration_loop's margin uncertain
      - After ready the column bench finds the threshold by an eight-decision binary search of
-       vcmp in its control block, to a bracket of about 0.03 mV, and the run fails when the
-       bracket is wider than 0.1 LSB.
+       the output less vcmp in its control block, to a bracket of about 0.03 mV, and the run
+       fails when the bracket is wider than 0.1 LSB. Each vcmp is set against the held
+       output read just before the strobe, which leaks by about 0.1 mV over the search at
+       slow_hot.
      - column bench, comparator_offset_mv and comparator_bracket_mv; tests/test_column.tcl
        with thresholds placed at +0.3 mV and -0.3 mV

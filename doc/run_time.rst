@@ -36,7 +36,8 @@ options, since it breaks .noise.
 
 Record. The bench starts enable at 0.1 us. test rises during calibration, so the monitor
 holds the calibrated output from ready on without a further CDS cycle, and its vcmp ramp
-spans +-2 mV at the former 1 mV/us. The dark and lit reads follow, with a 0.4 us exposure
+spans +-2 mV at the former 1 mV/us (the monitor has since become a binary search of eight
+decisions, one every 500 ns). The dark and lit reads follow, with a 0.4 us exposure
 of the same charge as before. The record is 37.75 us, against 43 us before, although it
 now holds two reads.
 
@@ -403,13 +404,92 @@ the figure above.
 Offset model decks
 ------------------
 
-The offset_model bench runs one ngspice deck a mismatch seed (extracted core, DAC and
-comparator, 19.85 us simulated), 30 seeds at each of the four corners. The plan allowed
-10 CPU seconds a deck. The 184 seeds of ``make fpn`` at tt took 29.3 s on average and 40.9 s
-at most, so the bench adds about 60 CPU minutes to CI. The bit weights set the deck's length,
-because each weight is taken with its code set 14 clocks ahead of its window, as the logic
-sets it: a code edge kicks the sink's gate line by about 7 mV, and it recovers over about
-1 us. A relative tolerance of 1e-3 in place of 1e-4 moved the comparator's threshold by more
-than 0.5 mV, so it was not kept; 1e-5 gave the same decisions as 1e-4. The planted DAC fault,
-which a residual row would catch, therefore stays outside CI, because its 120 reruns would
-take CI past its 190 CPU minutes.
+The offset_model bench runs two ngspice decks a mismatch seed, 30 seeds at each of the four
+corners: bench/offset_seed.spice (the extracted core and its DAC, 14 us: both transfers with
+their code-32 windows, eleven weight windows and the first again) and
+bench/offset_comparator.spice (the comparator's eight-decision search, 21 us). The plan
+allowed 10 CPU seconds a deck. Both decks were measured with ngspice's rusage at tt, seed 1,
+on 2026-12-24:
+
+- The core deck took 20,311 Newton iterations over 4,137 accepted and 1,563 rejected time
+  points, with 1,863 equations; loading the devices takes 81 % of its time, factorising 12 %.
+  The comparator deck took 13,388 iterations and 4.9 s.
+- A clock with a switching edge costs 65 to 118 time points, most of them 2 to 7 ns after the
+  edge at steps near 50 ps; a clock without one costs 1 or 2. The core deck has about 50
+  clocks with edges (14 in the transfers, 3 for each weight window), the comparator deck 40.
+  So the length of the record hardly matters, and nothing but fewer edges or fewer points an
+  edge shortens a deck.
+
+Each change below ran on its own copy of the decks (``signoff sim signoff/alncolumntrim.toml
+offset_model --corner C --samples 6``); a sweep is six seeds at each of the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Iterations (tt, seed 1)
+     - CPU time a seed
+     - Figures moved
+   * - none (gear, reltol 1e-4, trtol 7)
+     - 20,311
+     - 29.4 s at tt, 29.9 s at slow_hot
+     -
+   * - reltol 1e-5, as a reference
+     - 37,957
+     - 53.7 s (core deck)
+     - the project's settings differ from it by 0.014 to 0.024 mV on dac_zero_mv, up to
+       0.006 LSB on the reference window and 0.04 to 0.07 mV on own_offset_p_mv
+   * - trtol 15
+     - 16,923
+     - 24.6 s (core deck)
+     - reference window 0.017 LSB at slow_hot, seed 1
+   * - trtol 30, sweep (kept)
+     - 13,617
+     - 21.1 to 23.6 s
+     - row figures within a tenth of their limits: residual sigma by at most 0.037 mV,
+       dac_zero_lsb sigma 0.012 LSB, reference_move 0.007 LSB; a seed's DAC zero by up to
+       0.055 LSB; no code changed
+   * - trapezoidal integration, sweep
+     - 16,025 (core), 10,027 (comparator)
+     - about 23 s
+     - reference_move at slow_cold from 0.036 to 0.054 LSB
+   * - itl4 40
+     - 20,311
+     -
+     - none: the rejected points come from the truncation error, not from Newton
+   * - abstol 1e-10
+     - 19,526
+     -
+     - negligible
+   * - breakpoints every 0.5 ns over each clock's first 2 ns
+     - 23,924
+     -
+     - not kept: 56 % more accepted points
+
+Setting each weight window's code at the previous window's closing edge, which takes out 11
+of the core deck's edges, cut a seed from 21.9-23.7 s to 19.5-20.5 s at tt, but moved the
+reference window by 3.2 to 3.9 LSB and bit 0 of the sink half to zero, since the code then
+changes while the window switches turn off (six seeds at tt, against the same six with the
+code set a clock ahead). It was not kept. The decks keep trtol 30. Shorter gaps between the
+windows would save about 1.5 % and closer comparator decisions at most 4 %, with the clamp
+taking 17 of every 26 clocks, so neither was tried. The decks already save only the vectors
+measured, and the comparator deck has no core.
+A seed therefore costs about 22 CPU seconds against the plan's 10 a deck, and the bench about
+45 CPU minutes in CI.
+
+The DAC bench
+-------------
+
+bench/dac.spice steps the extracted core through all 64 codes. Its runs were timed as
+``signoff sim signoff/alncolumntrim.toml dac --corner C --samples 2 -j 2`` on 2026-12-24,
+CPU time the command's user time over its two runs. In blocks of 32 clocks, gear and reltol
+1e-4 it took 6.2 CPU minutes a run at slow_hot and 5.4 at tt (283,000 Newton iterations at
+slow_hot, sample 1). Slots of 24 clocks, each window read 9 clocks after it opens, saved about
+10 %, since about 85 % of the time points lie within 15 ns after an edge; trapezoidal
+integration brought the run to about 150,000 iterations and reltol 2e-4 to about 128,000.
+Against gear at reltol 1e-5 and trtol 2 (sample 1 at slow_hot and at tt) the final settings
+moved a code's history term by at most 0.0095 LSB, a DNL term by 0.006 LSB and the zero step
+by 0.014 LSB. reltol 3e-4 moved code 32's window B by 0.045 mV and 1e-3 every step by about
+0.07 mV, so neither was kept. A larger maximum step (500 ns or 1 us) raised the iterations by
+half; trtol 15, no breakpoint sources or itl4 30 each saved 3 % or less. A run now takes 2.4
+to 2.7 CPU minutes at the four corners, and the eight runs of CI about 20.

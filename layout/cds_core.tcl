@@ -672,9 +672,9 @@ proc switch_rows {} {
     fet $hvn 0.3 0.45 1 sum cn_hb sum
     fet $hvn 0.6 0.45 1 csp cp_h sum
     fet $hvn 0.3 0.45 1 sum cp_hb sum
-    # DAC window switches (circuit trim_dac), beside the summing node's other switches and
-    # away from the feedback switch, whose vfb side would add to Cf
-    foreach d {XMWP XMTP XMWN XMTN} { dac_device $d }
+    # a gap, so that the Cf plate's drops stand clear of the summing node's, whose fF would add
+    # to Cf
+    row_gap 8.0
     fet $hvn 1 0.45 1 cfo az_h vref
     fet $hvn 1 0.45 1 cfo fb_h vfb
     row_end
@@ -691,6 +691,10 @@ proc switch_rows {} {
     row_end
     # Window-sign gates (circuit trim_dac) in rows of their own, left of the switches, so that
     # their lines come down clear of the summing node's drops and spine, as the shifters' do.
+    # Their outputs run on to the window switches by the DAC's steering switches. Drawn beside
+    # those switches instead (short switch gate lines, long window lines from the shifter), the
+    # DAC's step into code 48 came out 0.39 LSB large at slow_hot without mismatch (extracted,
+    # time steps of at most 5 ns), against under 0.1 LSB with the gates here.
     foreach {kind devices} {hvn {XGPC XGPD XGPG XGPH XGNC XGND XGNG XGNH} hvp {XGPA XGPB XGPE XGPF XGNA XGNB XGNE XGNF}} {
         row_begin gates_$kind $kind
         foreach d $devices { dac_device $d }
@@ -954,8 +958,14 @@ proc dac_rows {} {
     global rows
     set gap 10.0
     foreach r $rows { if {[string match ota_* [dict get $r name]]} { set gap [expr {max($gap, [dict get $r x] + 10.0)}] } }
+    # The window and dump switches stand between the two polarities' steering switches, so that
+    # ep and en stay a few microns long and the long line to the amplifier is the summing node's
+    # own, which no window moves: ep and en sit at vcm between windows and at the summing node's
+    # offset in a window, and their capacitance would take that difference into sum at every
+    # window, code 32 included.
     set devices {}
     foreach k {0 1 2 3 4 X} { lappend devices XNC$k XNS$k XNT$k }
+    lappend devices XMTN XMWN XMWP XMTP
     foreach k {0 1 2 3 4} { lappend devices XPS$k XPT$k }
     foreach {name kind list} [list dac_switches hvn $devices cascodes_p hvp {XPC0 XPC1 XPC2 XPC3 XPC4}] {
         row_begin $name $kind
@@ -975,7 +985,7 @@ proc dac_rows {} {
     unit_array units_p hvp [p_grid] XPU
     unit_array units_n hvn [n_grid] XNU
 
-    # the window switches and their gates stand with the amplifier's switches
+    # the window-sign gates stand with the amplifier's switches
     dict for {name dev} $dac_devices {
         if {![dict exists $dac_placed $name]} { error "trim_dac $name is not drawn" }
     }

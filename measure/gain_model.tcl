@@ -146,26 +146,6 @@ proc gain_error_pct {model transistors} {
     return [expr {100.0 * $worst}]
 }
 
-# ngspice in dir on a template with these lines after its title
-proc run_deck {dir template name header} {
-    set handle [open $template]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [open [file join $dir $name.spice] w]
-    puts $deck [lindex $lines 0]
-    foreach line $header { puts $deck $line }
-    puts $deck [join [lrange $lines 1 end] \n]
-    close $deck
-    if {[catch {exec ngspice -b $name.spice > [file join $dir $name.log] 2>@1} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    set handle [open [file join $dir $name.log]]
-    set log [read $handle]
-    close $handle
-    if {[regexp -nocase -line {^.*(error|timestep too small|aborted).*$} $log line]} { error "ngspice on $name: $line" }
-    return $log
-}
-
 proc gain_run {root model} {
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
         if {![info exists ::env($name)]} { error "$name is not set" }
@@ -180,19 +160,15 @@ proc gain_run {root model} {
     set handle [open [file join $dir core_probe.spice] w]
     puts $handle [probe_core $core]
     close $handle
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
-    foreach osdi {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $handle "osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $osdi.osdi]"
-    }
-    close $handle
+    measure::spice_init $dir
 
     # block figures, with the unit capacitor at the netlist's size
     set header [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         ".include [file join $dir core_probe.spice]" \
         ".param unit_w = [dict get $capacitors unit_w] unit_l = [dict get $capacitors unit_l]"]
-    set log [run_deck $dir [file join $root bench gain_blocks.spice] gain_blocks $header]
-    set blocks [spice_figures $log {a_sf_n a_sf_p sum_total_ff unit_ff a0}]
+    measure::spice_deck [file join $root bench gain_blocks.spice] $dir gain_blocks $header
+    set cpu [measure::spice_run $dir gain_blocks]
+    set blocks [spice_figures [measure::spice_log [file join $dir gain_blocks.log]] {a_sf_n a_sf_p sum_total_ff unit_ff a0}]
 
     set unit [dict get $blocks unit_ff]
     set parameters [dict create a_sf_n [dict get $blocks a_sf_n] a_sf_p [dict get $blocks a_sf_p] a0 [dict get $blocks a0]]
@@ -212,9 +188,11 @@ proc gain_run {root model} {
     set model_gains [dict create n [dict get $figures gain_n] p [dict get $figures gain_p]]
 
     # the transistors' read
-    set log [run_deck $dir [file join $root bench gain_read.spice] gain_read \
-        [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]]
-    set levels [spice_figures $log {vout_n0 vout_n1 nw_0 nw_1 vout_p0 vout_p1 pp_0 pp_1} read]
+    measure::spice_deck [file join $root bench gain_read.spice] $dir gain_read \
+        [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    set cpu [expr {$cpu + [measure::spice_run $dir gain_read]}]
+    set levels [spice_figures [measure::spice_log [file join $dir gain_read.log]] \
+        {vout_n0 vout_n1 nw_0 nw_1 vout_p0 vout_p1 pp_0 pp_1} read]
     set transistor_gains [read_gains $levels]
 
     measure::print error_pct [gain_error_pct $model_gains $transistor_gains]
@@ -223,6 +201,7 @@ proc gain_run {root model} {
     measure::print read_gain_n [dict get $transistor_gains n]
     measure::print read_gain_p [dict get $transistor_gains p]
     dict for {name value} $parameters { measure::print $name $value }
+    measure::print spice_cpu_s $cpu
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "gain_model.tcl"} {

@@ -136,3 +136,76 @@ proc measure::inl_pct {xs ys} {
 proc measure::print {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# ngspice runs of the command benches
+
+# .spiceinit in dir: one thread, and the kit's compiled models, which a command bench loads itself
+proc measure::spice_init {dir} {
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set handle [open [file join $dir .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ng_nomodcheck"
+    puts $handle "set norefvalue"
+    puts $handle "set numdgt=10"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $handle "osdi [file join $osdi $model.osdi]"
+    }
+    close $handle
+}
+
+# dir/name.spice from a template deck, with these lines after its title line
+proc measure::spice_deck {template dir name lines} {
+    if {![file exists $template]} { error "no deck $template" }
+    set handle [open $template]
+    set text [split [read $handle] \n]
+    close $handle
+    set deck [open [file join $dir $name.spice] w]
+    puts $deck [lindex $text 0]
+    foreach line $lines { puts $deck $line }
+    puts $deck [join [lrange $text 1 end] \n]
+    close $deck
+}
+
+# a log's text; a line naming an error, a too small timestep or an abort fails
+proc measure::spice_log {path} {
+    if {![file exists $path]} { error "no ngspice log $path" }
+    set handle [open $path]
+    set log [read $handle]
+    close $handle
+    if {[regexp -nocase -line {^.*(error|timestep too small|aborted).*$} $log line]} {
+        error "ngspice, [file tail $path]: [string trim $line]"
+    }
+    return $log
+}
+
+# user and system seconds from the last line of a /usr/bin/time -f "cpu %U %S" file
+proc measure::cpu_seconds {path} {
+    if {![file exists $path]} { error "no CPU time file $path" }
+    set handle [open $path]
+    set last [lindex [split [string trim [read $handle]] \n] end]
+    close $handle
+    if {![regexp {^cpu\s+(\S+)\s+(\S+)$} [string trim $last] -> user system]
+        || ![measure::finite $user] || ![measure::finite $system] || $user < 0 || $system < 0} {
+        error "$path: no CPU time in: $last"
+    }
+    return [expr {$user + $system}]
+}
+
+# ngspice in batch mode on dir/name.spice, in dir, under /usr/bin/time; returns the CPU seconds.
+# The log is dir/name.log. A failed run, or a log naming an error, fails.
+proc measure::spice_run {dir name} {
+    set deck [file join $dir $name.spice]
+    if {![file exists $deck]} { error "no deck $deck" }
+    set log_path [file join $dir $name.log]
+    set cpu_path [file join $dir $name.cpu]
+    file delete $cpu_path
+    set here [pwd]
+    cd $dir
+    set status [catch {exec /usr/bin/time -f "cpu %U %S" -o $name.cpu \
+        ngspice -b $name.spice > $name.log 2>@1} message]
+    cd $here
+    if {$status} { error "ngspice failed on $name: $message (see $log_path)" }
+    measure::spice_log $log_path
+    return [measure::cpu_seconds $cpu_path]
+}

@@ -7,15 +7,14 @@ set comparator_names {clatch cmp inp vcmp vddl}
 # one record holding both serves as well, as in the tests
 set offset_names {vout vref win c5 c4 c3 c2 c1 c0 sample_n sample_p clatch cmp inp vcmp vddl}
 
-# a window's output step, from just before it opens to 7 clocks later, within 0.001 mV of its
-# settled value
+# A window's output step, from just before it opens to 7 clocks later. A code-32 window's step
+# is then within 0.002 mV of its value at the strobe, 10 clocks after the window, while the
+# largest weights still creep by about 0.2 % a clock at slow_hot.
 set step_interval 700e-9
 set before 5e-9
 # the logic takes a decision as the latch resets, two clocks after the strobe, and the clamp
 # that closes a clock after the strobe can still settle an undecided latch
 set decision_delay 195e-9
-# largest move of the reference window's step between its two windows, LSB
-set reference_limit_lsb 0.1
 
 # codes of the weight windows: the PMOS units alone, code 31 with the extra NMOS unit, and the
 # NMOS units below it
@@ -108,18 +107,15 @@ proc offset_parameters {table {comparator_table ""}} {
         dict set result wn${bit}_mv [expr {[dict get $steps $code] - [dict get $steps 31]}]
     }
 
-    # The reference window must not have moved: a DAC whose lines a code edge disturbs gives
-    # another step the second time. Its LSB is the mean size of a unit's step, whatever its
-    # sign, so that a DAC with a dead or reversed half still has one.
+    # Move of the reference window between its two windows: a DAC whose lines a code edge
+    # disturbs gives another step the second time. The LSB is the mean size of a unit's step,
+    # whatever its sign, so that a DAC with a dead or reversed half still has one.
     set lsb 0.0
     foreach name {wp0 wp1 wp2 wp3 wp4 wn0 wn1 wn2 wn3 wn4 wnx} {
         set lsb [expr {$lsb + abs([dict get $result ${name}_mv]) / 63.0}]
     }
-    if {!($lsb > 0)} { error "the DAC gives no step at any code" }
+    if {!($lsb > 1e-3)} { error "the DAC gives no step at any code: LSB of $lsb mV" }
     set drift [expr {([lindex $weights end] - [lindex $weights 0]) / $lsb}]
-    if {abs($drift) > $::reference_limit_lsb} {
-        error "the reference window of code [lindex $codes 0] moved by [format %.3f $drift] LSB"
-    }
 
     # comparator threshold: the offset between the highest input that gave 0 and the lowest
     # that gave 1, which must lie above it
@@ -149,6 +145,7 @@ proc offset_parameters {table {comparator_table ""}} {
     dict set result lsb_mv $lsb
     dict set result dac_zero_lsb [expr {[dict get $zero n] / $lsb}]
     dict set result reference_drift_lsb $drift
+    dict set result reference_move_lsb [expr {abs($drift)}]
     return $result
 }
 
@@ -187,10 +184,12 @@ proc offset_run {root model} {
     }
     set dir $::env(SIGNOFF_DIR)
 
-    model_init $dir
+    measure::spice_init $dir
     set cpu 0.0
     foreach name {offset_seed offset_comparator} {
-        set cpu [expr {$cpu + [run_deck $root $dir $name]}]
+        measure::spice_deck [file join $root bench $name.spice] $dir $name \
+            [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+        set cpu [expr {$cpu + [measure::spice_run $dir $name]}]
     }
     set parameters [offset_parameters \
         [measure::read_wrdata [file join $dir offset.dat] $::core_names] \
@@ -206,56 +205,11 @@ proc offset_run {root model} {
         measure::print $name [dict get $figures $name]
     }
     foreach name {own_offset_n_mv own_offset_p_mv dac_zero_mv dac_zero_p_mv dac_zero_lsb cmp_mv
-                  lsb_mv reference_drift_lsb} {
+                  lsb_mv reference_drift_lsb reference_move_lsb} {
         measure::print $name [dict get $parameters $name]
     }
     foreach name [lrange $::model_names 2 end-1] { measure::print $name [dict get $parameters $name] }
     measure::print spice_cpu_s $cpu
-}
-
-# One deck of bench/ with the corner's header and cells after its title line; returns its CPU
-# seconds. A failed run, or one whose log names an error, stops here.
-proc run_deck {root dir name} {
-    set handle [open [file join $root bench $name.spice]]
-    set lines [split [read $handle] \n]
-    close $handle
-    set deck [open [file join $dir $name.spice] w]
-    puts $deck [lindex $lines 0]
-    puts $deck ".include $::env(SIGNOFF_HEADER)"
-    puts $deck ".include $::env(SIGNOFF_NETLIST)"
-    puts $deck [join [lrange $lines 1 end] \n]
-    close $deck
-
-    set log_path [file join $dir $name.log]
-    set cpu_path [file join $dir $name.cpu]
-    set status [catch {exec /usr/bin/time -f "cpu %U %S" -o $cpu_path \
-        ngspice -b $name.spice > $log_path 2>@1} message]
-    if {$status} { error "ngspice failed on $name: $message (see $log_path)" }
-    set handle [open $log_path]
-    set log [read $handle]
-    close $handle
-    if {[regexp -nocase -line {^.*(error|timestep too small|aborted).*$} $log line]} {
-        error "ngspice on $name: $line"
-    }
-    set handle [open $cpu_path]
-    set cpu [lrange [lindex [split [string trim [read $handle]] \n] end] 1 2]
-    close $handle
-    return [expr {[lindex $cpu 0] + [lindex $cpu 1]}]
-}
-
-# the kit's compiled models, which a command bench loads itself
-proc model_init {dir} {
-    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set handle [open [file join $dir .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ng_nomodcheck"
-    puts $handle "set norefvalue"
-    puts $handle "set numdgt=10"
-    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $handle "osdi [file join $osdi $model.osdi]"
-    }
-    close $handle
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "offset_model.tcl"} {

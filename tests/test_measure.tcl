@@ -61,3 +61,33 @@ set times {0 1e-6 2e-6 3e-6 4e-6}
 set peaks {0 2 0 5 0}
 check_near "maximum inside the window" [measure::maximum $times $peaks 0.5e-6 2.2e-6] 2.0 1e-12
 check_near "maximum at the window edge" [measure::maximum $times $peaks 2.5e-6 3e-6] 5.0 1e-12
+
+# ngspice runs: CPU time files of /usr/bin/time, logs, decks
+set cases [file join $root tests cases]
+check_near "CPU seconds, user and system" [measure::cpu_seconds [file join $cases offset_seed.cpu]] 30.30 1e-9
+check_near "CPU seconds after a status line" [measure::cpu_seconds [file join $cases offset_seed_failed.cpu]] 13.25 1e-9
+check_error "CPU file without system time" { measure::cpu_seconds [file join $cases offset_seed_garbled.cpu] }
+check_error "missing CPU file" { measure::cpu_seconds [file join $cases no_such.cpu] }
+check "log of a finished run" {[string match "*No. of Data Rows : 4137*" [measure::spice_log [file join $cases offset_seed.log]]]}
+check_error "log of a stopped run" { measure::spice_log [file join $cases offset_seed_stopped.log] }
+check_error "missing log" { measure::spice_log [file join $cases no_such.log] }
+
+set directory [file join $root build tests spice]
+file delete -force $directory
+file mkdir $directory
+set template [file join $directory divider_template.spice]
+set handle [open $template w]
+puts $handle "divider\nr2 out 0 3k\n.control\nop\nprint v(out)\n.endc\n.end"
+close $handle
+measure::spice_deck $template $directory divider [list "v1 in 0 4" "r1 in out 1k"]
+set handle [open [file join $directory divider.spice]]
+set lines [split [read $handle] \n]
+close $handle
+check "title line first, then the given lines" {[lindex $lines 0] eq "divider" && [lindex $lines 1] eq "v1 in 0 4" && [lindex $lines 3] eq "r2 out 0 3k"}
+set cpu [measure::spice_run $directory divider]
+check "CPU time of a short run" {$cpu >= 0 && $cpu < 10}
+check "the run's log holds its result" {[regexp {v\(out\) = 3\.0*e\+00} [measure::spice_log [file join $directory divider.log]]]}
+measure::spice_deck $template $directory no_header [list ".include [file join $directory no_such_header.spice]" "v1 in 0 4" "r1 in out 1k"]
+check_error "a run whose log names an error" { measure::spice_run $directory no_header }
+check_error "missing deck" { measure::spice_run $directory no_such_deck }
+check_error "missing template" { measure::spice_deck [file join $directory no_such.spice] $directory other {} }

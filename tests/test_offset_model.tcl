@@ -154,16 +154,21 @@ check_near "large sinking bit 3" [dict get $parameters wn3_mv] 12.8 0.001
 check_near "small sinking bit 4" [dict get $parameters wn4_mv] 6.4 0.001
 check_near "negative threshold" [dict get $parameters cmp_mv] -1.31 0.0625
 
-# the reference window: a move of 0.05 LSB is reported, one of 0.15 LSB either way fails
+# the reference window's move, signed and as its size, beside the seed's other figures
 set lsb [expr {50.64 / 63}]
+check_near "reference in place, its move" [dict get $parameters reference_move_lsb] 0.0 0.001
 set parameters [offset_parameters [synthetic_seed 7.3 -3.2 0.21 0.27 $wp $wn 0.83 0.43 -drift [expr {0.05 * $lsb}]]]
 check_near "reference moved by 0.05 LSB" [dict get $parameters reference_drift_lsb] 0.05 0.001
-check_error "reference moved up by 0.15 LSB" {
-    offset_parameters [synthetic_seed 7.3 -3.2 0.21 0.27 $wp $wn 0.83 0.43 -drift [expr {0.15 * $lsb}]]
-}
-check_error "reference moved down by 0.15 LSB" {
-    offset_parameters [synthetic_seed 7.3 -3.2 0.21 0.27 $wp $wn 0.83 0.43 -drift [expr {-0.15 * $lsb}]]
-}
+check_near "move of 0.05 LSB" [dict get $parameters reference_move_lsb] 0.05 0.001
+set parameters [offset_parameters [synthetic_seed 7.3 -3.2 0.21 0.27 $wp $wn 0.83 0.43 -drift [expr {0.3 * $lsb}]]]
+check_near "reference moved up by 0.3 LSB" [dict get $parameters reference_drift_lsb] 0.3 0.001
+check_near "move up of 0.3 LSB" [dict get $parameters reference_move_lsb] 0.3 0.001
+check_near "n-well offset beside a moved reference" [dict get $parameters off_n_mv] 7.3 0.001
+check_near "sourcing bit 0 beside a moved reference" [dict get $parameters wp0_mv] -0.81 0.001
+set parameters [offset_parameters [synthetic_seed 7.3 -3.2 0.21 0.27 $wp $wn 0.83 0.43 -drift [expr {-0.15 * $lsb}]]]
+check_near "reference moved down by 0.15 LSB" [dict get $parameters reference_drift_lsb] -0.15 0.001
+check_near "move down of 0.15 LSB" [dict get $parameters reference_move_lsb] 0.15 0.001
+check_near "threshold beside a moved reference" [dict get $parameters cmp_mv] 0.43 0.0625
 
 # a DAC of the wrong sign, and one with a dead sinking half, are measured as they are
 set parameters [offset_parameters [synthetic_seed 1.0 1.0 0.2 0.2 [lmap w $wp {expr {-$w}}] [lmap w $wn {expr {-$w}}] -0.83 0.3]]
