@@ -7,15 +7,14 @@ alncolumntrim comparator threshold of one mismatch seed, for the offset model
 .param tc = 100n
 .param te = 2n
 
-* Ideal supplies: behind 1 ohm and 100 pF, this deck stopped with timestep too small at node
-* vdd at a strobe (slow_hot, seed 8), as the comparator bench did.
+* Ideal supplies and vcm: behind 1 ohm and 100 pF, this deck stopped with timestep too small
+* at node vdd at a strobe (slow_hot, seed 8), as the comparator bench did, and behind 100 ohm
+* and 10 pF at node vcm (tt, seed 153).
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 
 * references
-vvcm vcm_src 0 1.0
-rvcm vcm_src vcm 100
-cvcm vcm 0 10p
+vvcm vcm 0 1.0
 vvcmp vcmp_src 0 1.4
 rvcmp vcmp_src vcmp 100
 cvcmp vcmp 0 2p

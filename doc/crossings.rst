@@ -6,8 +6,8 @@ fast transistors with the highest supplies and fast passives. The specification'
 (3.0 to 3.6 V and 1.08 to 1.32 V, -20 to 85 C) also allow fast transistors at the lowest
 supplies and either process with the other passives, so each block's shortest bench runs
 once at the crossings below, outside CI, with ``make crossings``. Slow and cold is a locked
-corner too, but the level shifter, comparator and DAC benches run in no CI configuration,
-so it is repeated here. The configuration is crossings/crossings.toml. Its
+corner too, but the level shifter bench runs in no CI configuration, so it is repeated here
+for every block. The configuration is crossings/crossings.toml. Its
 rows carry the specification's limits where a bench prints a figure that the specification
 bounds, and the plan's figures for the blocks otherwise, which gate nothing in CI.
 
@@ -46,7 +46,7 @@ Results
 The core (cds_core) is simulated as its merged extraction and every other block as its
 schematic with estimated wire loads. Every figure was made by
 ``signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0`` at commit
-a876ebe on 2026-12-23. The last column is the run's CPU time.
+ce773c0 on 2026-12-24. The last column is the run's CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -63,193 +63,193 @@ a876ebe on 2026-12-23. The last column is the run's CPU time.
      - slow_cold
      - delay_ns = 1.9144, leak_na = 0.010784
      - met
-     - level_shifter, slow_cold, a876ebe, 3 s
+     - level_shifter, slow_cold, ce773c0, 2 s
    * - level_shifter
      - level_shifter
      - fast_hot_low
      - delay_ns = 1.5257, leak_na = 0.63259
      - met
-     - level_shifter, fast_hot_low, a876ebe, 3 s
+     - level_shifter, fast_hot_low, ce773c0, 3 s
    * - level_shifter
      - level_shifter
      - slow_hot_bcs
      - delay_ns = 2.369, leak_na = 0.025581
      - met
-     - level_shifter, slow_hot_bcs, a876ebe, 4 s
+     - level_shifter, slow_hot_bcs, ce773c0, 3 s
    * - level_shifter
      - level_shifter
      - fast_hot_wcs
      - delay_ns = 1.1176, leak_na = 0.79598
      - met
-     - level_shifter, fast_hot_wcs, a876ebe, 2 s
+     - level_shifter, fast_hot_wcs, ce773c0, 3 s
    * - comparator
-     - comparator
+     - threshold
      - slow_cold
-     - offset_mv = -0.3, decision_ns = 1.57, latch_in_max_v = 1
+     - cmp_offset_mv = 0.0078121, decision_ns = 1.0841, latch_input_max_v = 0.95773
      - met
-     - comparator, slow_cold, a876ebe, 48 s
+     - threshold, slow_cold, ce773c0, 10 s
    * - comparator
-     - comparator
+     - threshold
      - fast_hot_low
-     - offset_mv = -0.1, decision_ns = 0.52, latch_in_max_v = 1
+     - cmp_offset_mv = 0.0078127, decision_ns = 0.65764, latch_input_max_v = 0.80667
      - met
-     - comparator, fast_hot_low, a876ebe, 41 s
+     - threshold, fast_hot_low, ce773c0, 10 s
    * - comparator
-     - comparator
+     - threshold
      - slow_hot_bcs
-     - offset_mv = -0.3, decision_ns = 1.04, latch_in_max_v = 1
+     - cmp_offset_mv = 0.0078125, decision_ns = 0.85809, latch_input_max_v = 0.96068
      - met
-     - comparator, slow_hot_bcs, a876ebe, 44 s
+     - threshold, slow_hot_bcs, ce773c0, 10 s
    * - comparator
-     - comparator
+     - threshold
      - fast_hot_wcs
-     - offset_mv = -0.1, decision_ns = 0.35, latch_in_max_v = 1
+     - cmp_offset_mv = 0.0078133, decision_ns = 0.66192, latch_input_max_v = 0.81553
      - met
-     - comparator, fast_hot_wcs, a876ebe, 53 s
+     - threshold, fast_hot_wcs, ce773c0, 10 s
    * - trim_dac
      - dac
      - slow_cold
-     - lsb_mv = 1.1409, unit_err_window_pct = -0.084436, sink_err_window_pct = -0.12598, dnl_mid_lsb = 0.02195
+     - lsb_mv = 0.66975, dnl_lsb = 0.10191, history_lsb = 0.022396, zero_lsb = 0.031355
      - met
-     - dac, slow_cold, a876ebe, 8 s
+     - dac, slow_cold, ce773c0, 137 s
    * - trim_dac
      - dac
      - fast_hot_low
-     - lsb_mv = 0.95254, unit_err_window_pct = -0.18236, sink_err_window_pct = 0.1374, dnl_mid_lsb = -0.055804
+     - lsb_mv = 0.876, dnl_lsb = 0.097032, history_lsb = 0.018265, zero_lsb = 0.058219
      - met
-     - dac, fast_hot_low, a876ebe, 8 s
+     - dac, fast_hot_low, ce773c0, 142 s
    * - trim_dac
      - dac
      - slow_hot_bcs
-     - lsb_mv = 0.94432, unit_err_window_pct = 0.17603, sink_err_window_pct = 0.19177, dnl_mid_lsb = -0.0050284
+     - lsb_mv = 0.90067, dnl_lsb = 0.088083, history_lsb = 0.021095, zero_lsb = 0.063286
      - met
-     - dac, slow_hot_bcs, a876ebe, 7 s
+     - dac, slow_hot_bcs, ce773c0, 125 s
    * - trim_dac
      - dac
      - fast_hot_wcs
-     - lsb_mv = 0.97062, unit_err_window_pct = -0.13847, sink_err_window_pct = 0.12487, dnl_mid_lsb = -0.14403
+     - lsb_mv = 0.73441, dnl_lsb = 0.11902, history_lsb = 0.031317, zero_lsb = 0.12391
      - met
-     - dac, fast_hot_wcs, a876ebe, 8 s
+     - dac, fast_hot_wcs, ce773c0, 117 s
    * - pixel_dj
      - pixel
      - slow_cold
      - inl_n_pct = 0.078051, inl_p_pct = 0.21012, nw_low_v = -0.70206, pp_over_nw_v = 0.71765, pp_floor_v = 0.49728, nw_swing_floor_v = 0
      - met
-     - pixel, slow_cold, a876ebe, 2 s
+     - pixel, slow_cold, ce773c0, 2 s
    * - pixel_dj
      - pixel
      - fast_hot_low
      - inl_n_pct = 0.16656, inl_p_pct = 0.25443, nw_low_v = -0.48477, pp_over_nw_v = 0.5064, pp_floor_v = 0.20304, nw_swing_floor_v = 0.27944
      - met
-     - pixel, fast_hot_low, a876ebe, 3 s
+     - pixel, fast_hot_low, ce773c0, 2 s
    * - pixel_dj
      - pixel
      - slow_hot_bcs
      - inl_n_pct = 0.19577, inl_p_pct = 0.27122, nw_low_v = -0.48478, pp_over_nw_v = 0.5064, pp_floor_v = 0.096197, nw_swing_floor_v = 0.3933
      - met
-     - pixel, slow_hot_bcs, a876ebe, 4 s
+     - pixel, slow_hot_bcs, ce773c0, 2 s
    * - pixel_dj
      - pixel
      - fast_hot_wcs
      - inl_n_pct = 0.13679, inl_p_pct = 0.25961, nw_low_v = -0.48476, pp_over_nw_v = 0.50661, pp_floor_v = 0.20304, nw_swing_floor_v = 0.26575
      - met
-     - pixel, fast_hot_wcs, a876ebe, 3 s
+     - pixel, fast_hot_wcs, ce773c0, 2 s
    * - cds_core
      - settling
      - slow_cold
-     - error_mv = 0.0113, settled_gain_up = 1.0018, settled_gain_down = 0.99607
+     - error_mv = 0.0114, settled_gain_up = 1.0018, settled_gain_down = 0.99584
      - met
-     - settling, slow_cold, a876ebe, 16 s
+     - settling, slow_cold, ce773c0, 18 s
    * - cds_core
      - settling
      - fast_hot_low
-     - error_mv = 0.0218, settled_gain_up = 1.0018, settled_gain_down = 0.99567
+     - error_mv = 0.022, settled_gain_up = 1.002, settled_gain_down = 0.99532
      - met
-     - settling, fast_hot_low, a876ebe, 14 s
+     - settling, fast_hot_low, ce773c0, 16 s
    * - cds_core
      - settling
      - slow_hot_bcs
-     - error_mv = 0.0121, settled_gain_up = 1.0025, settled_gain_down = 0.99478
+     - error_mv = 0.013, settled_gain_up = 1.0027, settled_gain_down = 0.99437
      - met
-     - settling, slow_hot_bcs, a876ebe, 16 s
+     - settling, slow_hot_bcs, ce773c0, 16 s
    * - cds_core
      - settling
      - fast_hot_wcs
-     - error_mv = 0.0432, settled_gain_up = 1.0038, settled_gain_down = 0.9933
+     - error_mv = 0.0437, settled_gain_up = 1.0041, settled_gain_down = 0.99293
      - met
-     - settling, fast_hot_wcs, a876ebe, 14 s
+     - settling, fast_hot_wcs, ce773c0, 17 s
    * - cds_core
      - loop
      - slow_cold
-     - phase_margin_deg = 87.693, loop_unity_mhz = 4.367
+     - phase_margin_deg = 87.612, loop_unity_mhz = 4.2425
      - met
-     - loop, slow_cold, a876ebe, 22 s
+     - loop, slow_cold, ce773c0, 26 s
    * - cds_core
      - loop
      - fast_hot_low
-     - phase_margin_deg = 86.472, loop_unity_mhz = 3.977
+     - phase_margin_deg = 86.419, loop_unity_mhz = 3.8518
      - met
-     - loop, fast_hot_low, a876ebe, 58 s
+     - loop, fast_hot_low, ce773c0, 59 s
    * - cds_core
      - loop
      - slow_hot_bcs
-     - phase_margin_deg = 86.483, loop_unity_mhz = 3.8087
+     - phase_margin_deg = 86.422, loop_unity_mhz = 3.6876
      - met
-     - loop, slow_hot_bcs, a876ebe, 24 s
+     - loop, slow_hot_bcs, ce773c0, 23 s
    * - cds_core
      - loop
      - fast_hot_wcs
-     - phase_margin_deg = 87.483, loop_unity_mhz = 3.5994
+     - phase_margin_deg = 87.409, loop_unity_mhz = 3.4999
      - met
-     - loop, fast_hot_wcs, a876ebe, 24 s
+     - loop, fast_hot_wcs, ce773c0, 27 s
    * - cds_amp
      - noise
      - slow_cold
      - output_uv = 415.9
      - met
-     - noise, slow_cold, a876ebe, 11 s
+     - noise, slow_cold, ce773c0, 7 s
    * - cds_amp
      - noise
      - fast_hot_low
      - output_uv = 547.57
      - met
-     - noise, fast_hot_low, a876ebe, 19 s
+     - noise, fast_hot_low, ce773c0, 13 s
    * - cds_amp
      - noise
      - slow_hot_bcs
      - output_uv = 576.48
      - met
-     - noise, slow_hot_bcs, a876ebe, 8 s
+     - noise, slow_hot_bcs, ce773c0, 7 s
    * - cds_amp
      - noise
      - fast_hot_wcs
      - output_uv = 486.2
      - met
-     - noise, fast_hot_wcs, a876ebe, 8 s
+     - noise, fast_hot_wcs, ce773c0, 6 s
    * - pixel_dj, column_load, cds_core
      - linearity
      - slow_cold
-     - inl_n_pct = 0.080436, inl_p_pct = 0.21047, offset_p_mv = -2.8661
+     - inl_n_pct = 0.080425, inl_p_pct = 0.21046, offset_p_mv = -2.7443
      - met
-     - linearity, slow_cold, a876ebe, 17 s
+     - linearity, slow_cold, ce773c0, 18 s
    * - pixel_dj, column_load, cds_core
      - linearity
      - fast_hot_low
-     - inl_n_pct = 0.16935, inl_p_pct = 0.25472, offset_p_mv = -3.0696
+     - inl_n_pct = 0.16927, inl_p_pct = 0.25465, offset_p_mv = -2.883
      - met
-     - linearity, fast_hot_low, a876ebe, 17 s
+     - linearity, fast_hot_low, ce773c0, 17 s
    * - pixel_dj, column_load, cds_core
      - linearity
      - slow_hot_bcs
-     - inl_n_pct = 0.19801, inl_p_pct = 0.27132, offset_p_mv = -3.43
+     - inl_n_pct = 0.1978, inl_p_pct = 0.27123, offset_p_mv = -3.218
      - met
-     - linearity, slow_hot_bcs, a876ebe, 17 s
+     - linearity, slow_hot_bcs, ce773c0, 18 s
    * - pixel_dj, column_load, cds_core
      - linearity
      - fast_hot_wcs
-     - inl_n_pct = 0.13639, inl_p_pct = 0.25907, offset_p_mv = -2.9158
+     - inl_n_pct = 0.13668, inl_p_pct = 0.25886, offset_p_mv = -2.7755
      - met
-     - linearity, fast_hot_wcs, a876ebe, 17 s
+     - linearity, fast_hot_wcs, ce773c0, 18 s
 
-The 32 runs took 9.1 CPU minutes in all, one core each.
+The 32 runs took 14.8 CPU minutes in all, one core each.
 Every row was met.

@@ -124,9 +124,12 @@ Power-up and calibration
 
 When en rises, pd falls and every bias turns on, the logic rail is switched on and the gated
 clock starts. The logic leaves reset on the second gated clock edge and waits 40 clocks (4 us)
-for the biases to settle. For the first 20 of them, replica diodes carrying iref drive the
-DAC's nA-level gate lines, so the DAC's units and sink are within 0.5 % of their currents
-before the first DAC window.
+for the biases to settle. For the first 20 of them, boost feeds at twice the DAC's bias
+current drive its unit gate lines near their own level, and the rest settles before the first
+DAC window. The DAC is a sign-magnitude current-steering DAC: codes 33 to 63 steer c[4:0]
+PMOS units of about 2.4 nA into the summing node for the window's one clock, codes 0 to 31
+steer 32 - c[4:0] NMOS units out of it, and code 32 steers no unit, so the untrimmed point
+carries only the window switches' charge. Every unit runs all the time and is only steered.
 
 Calibration then runs seven CDS cycles of 26 clocks with every pixel in reset (cal high). Each
 cycle is the n-well half of a row read: six sampling clocks with the OTA in unity gain, then a
@@ -207,12 +210,32 @@ headroom sets.
 Results
 -------
 
-The table of results is the README's, from the CI runs of commits 46062fc and 601df26 with
-the core extracted. The model's rows come from the model fed by decks of the extracted core.
-Offsets untrimmed and trimmed, from ``make fpn`` (184 seeds at tt, doc/fpn.rst): n-well
-4.714 mV sigma untrimmed and 1.285 mV trimmed, p+ 4.719 mV and 1.291 mV, against the
-specification's 3 mV. The model's CDS gain agrees with the transistors within 0.450 %
-(slow_hot, CI run of 601df26).
+The table of results is the README's, from the CI run named there, with the core extracted.
+The model's rows come from the model fed by decks of the extracted core. Offsets from ``make
+fpn`` (183 of 184 seeds at tt, commit ce773c0, doc/fpn.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junction
+     - Own offset (no DAC)
+     - Untrimmed
+     - DAC zero step
+     - Trimmed
+   * - n-well/p-substrate
+     - 0.067 mV sigma
+     - 0.139 mV sigma, mean -1.792 mV
+     - 0.105 mV sigma
+     - 0.580 mV sigma, mean 0.429 mV
+   * - p+/n-well
+     - 0.089 mV sigma
+     - 0.151 mV sigma, mean -2.329 mV
+     - 0.106 mV sigma
+     - 0.583 mV sigma, mean -0.108 mV
+
+The trimmed spread meets the specification's 3 mV sigma. The calibration removes the
+columns' common offset but widens their spread from about 0.14 to 0.58 mV sigma, since each
+column's code carries the read noise of its last decisions (doc/fpn.rst).
 
 Crossings
 ---------
@@ -220,7 +243,8 @@ Crossings
 Each block's shortest bench was run once outside CI at the crossings that the specification's
 ranges allow beyond the locked corners: fast transistors at the lowest supplies and 85 C,
 and either process with the other passives (doc/crossings.rst, ``make crossings`` at commit
-a876ebe, core extracted). All 32 runs met every row. The highest noise estimate there,
+ce773c0, core extracted). All 32 runs met every row, the trim DAC's among them (DNL at most
+0.119 LSB and history at most 0.031 LSB without mismatch). The highest noise estimate there,
 576.5 uV at slow, 85 C with fast passives, is above the locked corners' worst but within the
 600 uV stretch limit.
 
@@ -258,4 +282,4 @@ extracted core a seed at tt (doc/fpn.rst).
 .. image:: cds_core_layout.png
    :width: 560
 
-The drawn core: CDS amplifier, OTA, trim DAC and level shifters, 266 um by 637 um.
+The drawn core: CDS amplifier, OTA, trim DAC and level shifters, 266 um by 644 um.

@@ -415,3 +415,11 @@ The bench now reads the held output 30 ns before each strobe, sets the next vcmp
 and starts the search from the first decision's own difference. slow_hot, nominal and samples
 1 and 2, then bracketed the threshold within 0.031 to 0.041 mV (`signoff sim
 signoff/alncolumntrim.toml column --corner slow_hot --samples 2`, extracted core).
+
+Offset comparator deck stops at node vcm
+----------------------------------------
+
+In ``make fpn`` at commit ce773c0 the comparator's offset deck of tt seed 153 stopped with
+timestep too small at node vcm, behind 100 ohm and 10 pF, at a strobe, as it had stopped at
+node vdd before its supplies became ideal. The deck now takes vcm from an ideal source too,
+and seed 153 then ran to its end.

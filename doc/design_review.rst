@@ -254,9 +254,10 @@ active power stands in signoff/pending.
      - the main figure worse with the trim chain than without it
      - A sign-magnitude DAC: codes 33 to 63 steer c[4:0] cascoded PMOS units into the
        summing node, codes 0 to 31 steer 32 - c[4:0] cascoded NMOS units out of it, and code
-       32 steers no unit, so only window-switch charge is left at the zero. The offset model
-       prints the column's own offset and the DAC's zero step beside the untrimmed and
-       trimmed figures.
+       32 steers no unit, so only window-switch charge is left at the zero. On the drawn
+       core the window and dump switches stand beside the steering switches, so the nodes
+       they join to the summing node carry little wiring. The offset model prints the
+       column's own offset and the DAC's zero step beside the untrimmed and trimmed figures.
      - offset_model at every corner: own_offset_n_mv, own_offset_p_mv, dac_zero_mv,
        untrimmed and residual; row dac_zero_lsb (at most 0.5 LSB sigma over 30 seeds)
    * - 21
