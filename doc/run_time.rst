@@ -493,3 +493,12 @@ by 0.014 LSB. reltol 3e-4 moved code 32's window B by 0.045 mV and 1e-3 every st
 0.07 mV, so neither was kept. A larger maximum step (500 ns or 1 us) raised the iterations by
 half; trtol 15, no breakpoint sources or itl4 30 each saved 3 % or less. A run now takes 2.4
 to 2.7 CPU minutes at the four corners, and the eight runs of CI about 20.
+
+The CI run
+----------
+
+The ``.ci/run`` of commit 9baed8f on a clean clone with an empty HOME took 23.5 minutes on 8
+cores and 161.5 CPU minutes (user 9,630 s and system 58 s), against 209.1 for commit ba830d9:
+the DAC bench's eight runs fell from about 48 to about 20 CPU minutes and the 120 offset seeds
+from about 66 to about 48. It is still over the 150 CPU minutes planned: the twelve
+whole-column runs take about half of it, and no offset deck came near 10 CPU s.

@@ -22,12 +22,14 @@ without a frame store.
 ```
 
 The core (the CDS amplifier with its OTA, the trim DAC and the twelve level shifters) is
-drawn by layout/cds_core.tcl on the kit's device generators in Magic: 169,800 um2, about
-266 um by 637 um, DRC clean in the kit's KLayout deck and matched by LVS. Its sampling and
+drawn by layout/cds_core.tcl on the kit's device generators in Magic: 171,500 um2, about
+266 um by 644 um, DRC clean in the kit's KLayout deck and matched by LVS. Its sampling and
 feedback capacitors are unit cap_cmim cells in one common-centroid block inside a ring of
 dummies, and the OTA input pair is interdigitated ABBA with dummies. The DAC's devices take
 their sizes and nets from circuit/trim_dac.spice, and its PMOS and NMOS unit arrays are each a
-common-centroid array of their bits inside a ring of dummies. Every bench that uses the core
+common-centroid array of their bits inside a ring of dummies, and the DAC's window switches
+stand beside its steering switches, so the nodes they join to the summing node carry little
+wiring. Every bench that uses the core
 simulates its extraction (capacitance only). The picture is doc/cds_core_layout.png.
 
 The trim DAC is a sign-magnitude current-steering DAC. Codes 33 to 63 steer c[4:0] cascoded
@@ -43,49 +45,58 @@ Figures of the whole column come from ngspice with the core extracted from its l
 every other block as a transistor-level schematic, with the logic in Icarus through d_cosim.
 `signoff run signoff/alncolumntrim.toml` prints them all, and `signoff run
 signoff/cds_core.toml` checks the drawn core alone. Every figure below is from the `.ci/run`
-of commit f80e4a0 on a clean clone with an empty HOME (8 cores), whose alncolumntrim run ended
-SIGNOFF FAIL: one offset deck and one monitor search stopped, the DAC's history and zero rows
-were missed and the planted model fault gave no value. The next commit moved the offset
-comparator deck to ideal supplies and listed the rest in signoff/pending; its run is not
-recorded here. "Worst" is the worst value over the corners and mismatch samples of the row.
+of commit 9baed8f on a clean clone with an empty HOME (8 cores), whose alncolumntrim run
+ended SIGNOFF OPEN with every row met but active_power, which is not run in CI, and its three
+planted faults caught, and whose cds_core run ended SIGNOFF PASS. "Worst" is the worst value
+over the corners and mismatch samples of the row.
 
 | Row | Limit | Worst | Where | Source | Bench |
 |---|---|---|---|---|---|
-| function_typical | at least 0.7 V/V | 0.830 V/V | tt | extracted | column |
-| function_corners | at least 0.7 V/V | 0.811 V/V | slow_hot | extracted | column |
+| function_typical | at least 0.7 V/V | 0.831 V/V | tt | extracted | column |
+| function_corners | at least 0.7 V/V | 0.812 V/V | slow_hot | extracted | column |
 | ready_time | at most 25 us | 22.32 us | every corner | extracted | column |
-| calibration_loop | at most 1.5 LSB | 0.760 LSB in 7 of 8 runs; slow_hot sample 2 stopped in the monitor search (pending) | | extracted | column |
-| residual_offset_n | at most 3 mV sigma | 0.559 mV (119 of 120 decks) | slow_hot | model fed by extracted | offset_model |
-| residual_offset_p | at most 3 mV sigma | 0.566 mV (119 of 120 decks) | slow_hot | model fed by extracted | offset_model |
-| untrimmed_offset_n / _p (printed) | none | 0.501 / 0.503 mV sigma | fast_hot | model fed by extracted | offset_model |
-| own offset, n-well (printed) | none | 0.061 mV sigma | fast_hot | extracted | offset_model |
+| calibration_loop | at most 1.5 LSB | 1.297 LSB | fast_hot, sample 2 | extracted | column |
+| residual_offset_n | at most 3 mV sigma | 0.649 mV | slow_cold | model fed by extracted | offset_model |
+| residual_offset_p | at most 3 mV sigma | 0.661 mV | slow_cold | model fed by extracted | offset_model |
+| untrimmed_offset_n / _p (printed) | none | 0.165 / 0.178 mV sigma at tt; 0.186 / 0.210 at fast_hot | | model fed by extracted | offset_model |
+| own offset, n-well / p+ (printed) | none | 0.089 / 0.126 mV sigma | fast_hot | extracted | offset_model |
 | comparator threshold cmp_mv (printed) | none | 0.063 mV sigma | fast_hot | schematic | offset_model |
-| cds_settling | at most 1 mV | 0.096 mV | slow_hot | extracted | settling |
+| cds_settling | at most 1 mV | 0.029 mV | slow_hot | extracted | settling |
 | nonlinearity_n | at most 1 % | 0.194 % | slow_hot | extracted | linearity |
 | nonlinearity_p | at most 1 % | 0.270 % | slow_hot | extracted | linearity |
 | powerdown_current | at most 200 nA | 82.7 nA | fast_hot | extracted | powerdown |
 | noise (stretch, estimate) | at most 600 uV | 546.5 uV | slow_hot | schematic | noise |
 | loop_stability | at least 60 deg | 86.2 deg | fast_hot | extracted | loop |
-| model_gain | at most 1 % | 0.452 % | slow_hot | model against extracted | gain_model |
+| model_gain | at most 1 % | 0.449 % | slow_hot | model against extracted | gain_model |
 | logic_bench / logic_reset | 0 | 0 / 0 | Icarus | RTL and model | logic |
 | logic_setup_slack / hold | at least 0 ns | 77.0 / 0.207 ns | slow and fast, 5 % derate | routed | flow |
 | logic_route | 0 violations | 0 | | routed | flow |
-| dark_offset_p (own row) | at most 5 mV | 0.670 mV | fast_hot | extracted | column |
-| latch_input_max (own row) | at most 1.32 V | 0.884 V | slow_hot | extracted | column |
+| dark_offset_p (own row) | at most 5 mV | 0.602 mV | fast_hot | extracted | column |
+| latch_input_max (own row) | at most 1.32 V | 0.889 V | slow_hot | extracted | column |
 | switch_order (own row) | 0 violations | 0 | Icarus | RTL | sequence |
 | p_floor_swing (own row) | at least 0.25 V | 0.258 V | fast_hot | schematic | pixel |
-| dac_dnl_lsb (own row) | at most 0.5 LSB | 0.355 LSB | slow_cold | extracted | dac |
-| dac_history_lsb (own row) | at most 0.1 LSB | 0.209 LSB, missed (pending) | slow_hot | extracted | dac |
-| dac_zero_lsb (own row) | at most 0.5 LSB sigma | 0.541 LSB, missed (pending) | fast_hot | extracted | offset_model |
+| dac_dnl_lsb (own row) | at most 0.5 LSB | 0.276 LSB | tt, sample 2 | extracted | dac |
+| dac_history_lsb (own row) | at most 0.1 LSB | 0.029 LSB | slow_hot, sample 1 | extracted | dac |
+| dac_zero_lsb (own row) | at most 0.5 LSB sigma | 0.142 LSB (0.131 mV) | fast_hot | extracted | offset_model |
+| reference_move (own row) | at most 0.1 LSB | 0.038 LSB | slow_cold, sample 11 | extracted | offset_model |
 | cmp_offset_mv (own row) | at most 0.27 mV sigma | 0.033 mV | slow_hot | schematic | threshold |
-| active_power | at most 250 uW | not run in CI (130.4 uW from the power bench at commit a876ebe) | tt | extracted | power |
+| core_settling (drawn core) | at most 1 mV | 0.058 mV | slow_hot | extracted | settling |
+| active_power | at most 250 uW | not run in CI (130.4 uW from the power bench at commit a876ebe, before the present DAC and comparator) | tt | extracted | power |
 
-The trim is judged against what it trims. The column's own transfer offset (the n-well
-transfer less its code-32 window) spreads 0.037 to 0.061 mV sigma over 30 seeds, and the
-untrimmed offset 0.33 to 0.50 mV, most of it the DAC zero's window charge on the drawn core.
-After calibration the residual spreads 0.42 to 0.57 mV sigma; it is set by the LSB of about
-0.75 mV (quantisation) and the decision noise, while the comparator's threshold spreads only
-0.03 to 0.06 mV. The mean offset of about 3 to 5 mV, common to all columns, is removed.
+The planted faults were all caught: the p+ strobe a clock early by logic_bench (4 errors),
+the OTA tail at its diode's size by cds_settling (218 mV), the DAC's sourcing dump switch on
+the window line by residual_offset_n_typical (12.7 mV sigma over six seeds at tt), and a
+second bit-0 finger in the drawn DAC by LVS.
+
+The trim is judged against what it trims. Over the 30 seeds of each corner, the column's own
+transfer offset (the n-well transfer less its code-32 window) spreads 0.053 to 0.089 mV sigma
+around a common -1.6 to -1.9 mV, the DAC's zero step 0.085 to 0.131 mV, and the untrimmed
+offset 0.124 to 0.186 mV. After calibration the common offset is gone (0.37 to 0.48 mV mean
+for the n-well read) but the spread is 0.59 to 0.66 mV sigma: each column's code carries the
+read noise of its last decisions (0.583 mV in the model) and the quantisation of a 0.68 to
+0.91 mV LSB, while the comparator's threshold spreads only 0.03 to 0.06 mV. The trimmed
+spread meets the specification's 3 mV and its 1.5 mV stretch, but it is wider than the
+untrimmed one; doc/fpn.rst has the same for 184 columns.
 
 The pixel's p+ node must not fall below the level where its reset's leakage reaches the p+
 dark current, 0.20 V at ff and 85 C. Light absorbed in the p+ junction raises p+, but light
@@ -129,13 +140,14 @@ Other targets:
 
 ## Run times
 
-The `.ci/run` of commit f80e4a0 took 30.2 minutes on 8 cores and 203.7 CPU minutes (user
-12,166 s and system 57 s, from `time bash .ci/run`), so about 105 minutes are expected on 2
-cores, close to CI's 120. That is over the 150 CPU minutes planned for it. Most of it is the
-twelve whole-column runs (about 7 CPU minutes each), the 120 offset seeds (32 to 38 CPU s
-each for the core's and the comparator's decks together) and the DAC bench's eight runs on
-the extracted core (about 6 CPU minutes each, against under 3 on the schematic). The power
-bench, outside CI, takes about 70 CPU minutes.
+The `.ci/run` of commit 9baed8f took 23.5 minutes on 8 cores and 161.5 CPU minutes (user
+9,630 s and system 58 s, from `time bash .ci/run`), so about 85 minutes are expected on 2
+cores, within CI's 120 but over the 150 CPU minutes planned for it. Most of it is the twelve
+whole-column runs (about 6 to 7 CPU minutes each), the 120 offset seeds (about 24 CPU s each
+for the core's and the comparator's decks together, against the 10 s a deck planned) and the
+DAC bench's eight runs (about 2.5 CPU minutes each). doc/run_time.rst records what was tried
+on each. The power bench, outside CI, takes about 70 CPU minutes, `make fpn` about 71 and
+`make crossings` about 15.
 
 ## Files
 
