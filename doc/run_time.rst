@@ -501,4 +501,7 @@ The ``.ci/run`` of commit 9baed8f on a clean clone with an empty HOME took 23.5 
 cores and 161.5 CPU minutes (user 9,630 s and system 58 s), against 209.1 for commit ba830d9:
 the DAC bench's eight runs fell from about 48 to about 20 CPU minutes and the 120 offset seeds
 from about 66 to about 50. It is still over the 150 CPU minutes planned: the twelve
-whole-column runs take about half of it, and no offset deck came near 10 CPU s.
+whole-column runs take about half of it, and no offset deck came near 10 CPU s. The run of
+commit 1393520, which changes only docs, printed the same figures and took 26.4 minutes and
+182.1 CPU minutes (user 10,858 s, system 67 s) an hour later on the same machine, with nothing
+else running on it.

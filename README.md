@@ -141,8 +141,11 @@ Other targets:
 ## Run times
 
 The `.ci/run` of commit 9baed8f took 23.5 minutes on 8 cores and 161.5 CPU minutes (user
-9,630 s and system 58 s, from `time bash .ci/run`), so about 85 minutes are expected on 2
-cores, within CI's 120 but over the 150 CPU minutes planned for it. Most of it is the twelve
+9,630 s and system 58 s, from `time bash .ci/run`). The run of commit 1393520, which changes
+only docs and printed the same figures, took 26.4 minutes and 182.1 CPU minutes (user
+10,858 s and system 67 s) on the same machine an hour later, so the host's speed moves the
+time by about an eighth. About 85 to 95 minutes are therefore expected on 2 cores, within
+CI's 120 but over the 150 CPU minutes planned for it. Most of it is the twelve
 whole-column runs (about 6 to 7 CPU minutes each), the 120 offset seeds (about 24 CPU s each
 for the core's and the comparator's decks together, against the 10 s a deck planned) and the
 DAC bench's eight runs (about 2.5 CPU minutes each). doc/run_time.rst records what was tried
