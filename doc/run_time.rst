@@ -504,4 +504,5 @@ from about 66 to about 50. It is still over the 150 CPU minutes planned: the twe
 whole-column runs take about half of it, and no offset deck came near 10 CPU s. The run of
 commit 1393520, which changes only docs, printed the same figures and took 26.4 minutes and
 182.1 CPU minutes (user 10,858 s, system 67 s) an hour later on the same machine, with nothing
-else running on it.
+else running on it, and the run of commit 427c79e, docs only too, 30.2 minutes and 208.5 CPU
+minutes (user 12,431 s, system 78 s) half an hour after that, again with the same figures.
