@@ -167,8 +167,9 @@ proc gain_run {root model} {
         ".include [file join $dir core_probe.spice]" \
         ".param unit_w = [dict get $capacitors unit_w] unit_l = [dict get $capacitors unit_l]"]
     measure::spice_deck [file join $root bench gain_blocks.spice] $dir gain_blocks $header
-    set cpu [measure::spice_run $dir gain_blocks]
-    set blocks [spice_figures [measure::spice_log [file join $dir gain_blocks.log]] {a_sf_n a_sf_p sum_total_ff unit_ff a0}]
+    set run [measure::spice_run $dir gain_blocks]
+    set cpu [dict get $run cpu]
+    set blocks [spice_figures [dict get $run log] {a_sf_n a_sf_p sum_total_ff unit_ff a0}]
 
     set unit [dict get $blocks unit_ff]
     set parameters [dict create a_sf_n [dict get $blocks a_sf_n] a_sf_p [dict get $blocks a_sf_p] a0 [dict get $blocks a0]]
@@ -190,9 +191,9 @@ proc gain_run {root model} {
     # the transistors' read
     measure::spice_deck [file join $root bench gain_read.spice] $dir gain_read \
         [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-    set cpu [expr {$cpu + [measure::spice_run $dir gain_read]}]
-    set levels [spice_figures [measure::spice_log [file join $dir gain_read.log]] \
-        {vout_n0 vout_n1 nw_0 nw_1 vout_p0 vout_p1 pp_0 pp_1} read]
+    set run [measure::spice_run $dir gain_read]
+    set cpu [expr {$cpu + [dict get $run cpu]}]
+    set levels [spice_figures [dict get $run log] {vout_n0 vout_n1 nw_0 nw_1 vout_p0 vout_p1 pp_0 pp_1} read]
     set transistor_gains [read_gains $levels]
 
     measure::print error_pct [gain_error_pct $model_gains $transistor_gains]

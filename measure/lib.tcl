@@ -192,8 +192,9 @@ proc measure::cpu_seconds {path} {
     return [expr {$user + $system}]
 }
 
-# ngspice in batch mode on dir/name.spice, in dir, under /usr/bin/time; returns the CPU seconds.
-# The log is dir/name.log. A failed run, or a log naming an error, fails.
+# ngspice in batch mode on dir/name.spice, in dir, under /usr/bin/time; returns a dict of its
+# CPU seconds (cpu) and its log's text (log), kept in dir/name.log. A failed run, or a log
+# naming an error, fails.
 proc measure::spice_run {dir name} {
     set deck [file join $dir $name.spice]
     if {![file exists $deck]} { error "no deck $deck" }
@@ -206,6 +207,6 @@ proc measure::spice_run {dir name} {
         ngspice -b $name.spice > $name.log 2>@1} message]
     cd $here
     if {$status} { error "ngspice failed on $name: $message (see $log_path)" }
-    measure::spice_log $log_path
-    return [measure::cpu_seconds $cpu_path]
+    set log [measure::spice_log $log_path]
+    return [dict create cpu [measure::cpu_seconds $cpu_path] log $log]
 }

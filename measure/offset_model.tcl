@@ -189,7 +189,7 @@ proc offset_run {root model} {
     foreach name {offset_seed offset_comparator} {
         measure::spice_deck [file join $root bench $name.spice] $dir $name \
             [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-        set cpu [expr {$cpu + [measure::spice_run $dir $name]}]
+        set cpu [expr {$cpu + [dict get [measure::spice_run $dir $name] cpu]}]
     }
     set parameters [offset_parameters \
         [measure::read_wrdata [file join $dir offset.dat] $::core_names] \

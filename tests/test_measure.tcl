@@ -84,9 +84,10 @@ set handle [open [file join $directory divider.spice]]
 set lines [split [read $handle] \n]
 close $handle
 check "title line first, then the given lines" {[lindex $lines 0] eq "divider" && [lindex $lines 1] eq "v1 in 0 4" && [lindex $lines 3] eq "r2 out 0 3k"}
-set cpu [measure::spice_run $directory divider]
-check "CPU time of a short run" {$cpu >= 0 && $cpu < 10}
-check "the run's log holds its result" {[regexp {v\(out\) = 3\.0*e\+00} [measure::spice_log [file join $directory divider.log]]]}
+set run [measure::spice_run $directory divider]
+check "CPU time of a short run" {[dict get $run cpu] >= 0 && [dict get $run cpu] < 10}
+check "the run's log holds its result" {[regexp {v\(out\) = 3\.0*e\+00} [dict get $run log]]}
+check "the log is kept beside the deck" {[regexp {v\(out\) = 3\.0*e\+00} [measure::spice_log [file join $directory divider.log]]]}
 measure::spice_deck $template $directory no_header [list ".include [file join $directory no_such_header.spice]" "v1 in 0 4" "r1 in out 1k"]
 check_error "a run whose log names an error" { measure::spice_run $directory no_header }
 check_error "missing deck" { measure::spice_run $directory no_such_deck }
