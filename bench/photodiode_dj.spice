@@ -12,6 +12,8 @@
 * size, 30 to 700 times the cited fit, so the n-well/p-substrate junction takes the
 * p+/n-well law with its anode on the substrate. The kit diodes add their own reverse
 * current to the fit, about 2 aA at 27 C and 4 fA at 85 C for each.
+* With ngspice's default gmin across each junction, the simulated nodes leak far more than
+* this dark current, at every temperature alike.
 
 .subckt photodiode_dj nw pp vss iph_n=0 iph_p=0 idark_n=88e-18 idark_p=87e-18 tdouble=9
 

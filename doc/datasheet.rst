@@ -87,7 +87,9 @@ Ports
    * - vout
      - out
      - 3.3 V
-     - CDS output, 0.6 V to 2.4 V around vref, into the next ADC's 1 pF
+     - CDS output around vref, into the next ADC's 1 pF. For a 1 V node swing the n-well read
+       falls to 0.553 V (fast_hot) and the p+ read rises to 2.381 V (slow_cold), from the
+       linearity bench at the four corners with the core extracted, commit a5d7d47
    * - sample_n, sample_p
      - out
      - 1.2 V
@@ -148,6 +150,11 @@ OTA leaves unity gain, Cf closes, the row driver resets both junctions (rst_req 
 clocks), and Cs_n pushes the n-well step onto Cf. Cs_n then leaves while the OTA is back in
 unity gain, Cf closes again, and Cs_p is connected for the p+ transfer. The same trim code
 acts in both transfers. The n-well output falls from vref with light and the p+ output rises.
+
+The row driver selects the row before row_start and keeps it selected until the read is done
+(clock 49). The figures hold for 500 fF on each column line, as in the benches. Towards light
+each line moves on its 3 uA load alone, 1 V in 0.17 us on 500 fF but 0.67 us on 2 pF, so a row
+selected only at row_start on longer lines has not settled when sampling ends and reads short.
 
 .. list-table:: Row read, in clocks of 100 ns counted from the first clock of the read
    :header-rows: 1

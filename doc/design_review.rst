@@ -232,10 +232,10 @@ Review of the drawn core, the model and the logic flow
 
 The landing with the drawn core, the model and the logic flow was read from the 120 offset
 decks of a CI run, whole-column runs at further crossings and seeds, and the model and
-benches. Findings 20 to 23 and 26 below are fixed in the trim chain. Findings 24, 25, 27
-and 28 of that reading (power-down during a decision, active power in CI, three lesser
-measurement gaps, and the dark level against the time from reset release) are open;
-active power stands in signoff/pending.
+benches. Findings 20 to 23 and 26 below are fixed in the trim chain, and finding 28 below is
+open. Findings 24, 25 and 27 of that reading (power-down during a decision, active power in
+CI and three lesser measurement gaps) are open too; active power stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -305,3 +305,10 @@ active power stands in signoff/pending.
        slow_hot.
      - column bench, comparator_offset_mv and comparator_bracket_mv; tests/test_column.tcl
        with thresholds placed at +0.3 mV and -0.3 mV
+   * - 28
+     - Dark level moves with the time since reset release.
+     - black-level shift
+     - Open. Its cause in the benches: ngspice's default gmin across the bench pixel's
+       junctions, which drains both nodes far faster than the cited dark current at every
+       temperature.
+     - open
