@@ -140,22 +140,24 @@ Other targets:
 
 ## Run times
 
-Three `.ci/run`s of the same circuits and benches on a clean clone with an empty HOME, one
-after another on this machine with nothing else running, printed the same figures and took
-(user and system time from `time bash .ci/run`, 8 cores):
+Four `.ci/run`s of the same circuits and benches on a clean clone with an empty HOME, on this
+machine with nothing else running, printed the same figures and took (user and system time
+from `time bash .ci/run`, 8 cores):
 
 | Commit | Wall time | CPU time |
 |---|---|---|
 | 9baed8f | 23.5 min | 161.5 min |
 | 1393520 (docs only) | 26.4 min | 182.1 min |
 | 427c79e (docs only) | 30.2 min | 208.5 min |
+| 9cf9d65 (docs only) | 51.6 min | 359.0 min |
 
-The host's speed thus moved the time by almost a third within two hours. About 85 to 110
-minutes are expected on 2 cores, close to CI's 120, and every run was over the 150 CPU minutes
-planned. In the run of 9baed8f most of it was the twelve whole-column runs (about 6 to 7 CPU
-minutes each), the 120 offset seeds (about 24 CPU s each for the core's and the comparator's
-decks together, against the 10 s a deck planned) and the DAC bench's eight runs (about 2.5
-CPU minutes each). doc/run_time.rst records what was tried
+The host's speed thus moved the time by more than a factor of two: an offset seed's two decks
+took 56 CPU s together in the run of 9cf9d65, against about 24 in the run of 9baed8f. About 85
+to 180 minutes are expected on 2 cores, so a slow host takes CI past its 120, and every run
+was over the 150 CPU minutes planned. In the run of 9baed8f most of it was the twelve
+whole-column runs (about 6 to 7 CPU minutes each), the 120 offset seeds (about 24 CPU s each
+for the core's and the comparator's decks together, against the 10 s a deck planned) and the
+DAC bench's eight runs (about 2.5 CPU minutes each). doc/run_time.rst records what was tried
 on each. The power bench, outside CI, takes about 70 CPU minutes, `make fpn` about 71 and
 `make crossings` about 15.
 
